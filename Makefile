@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, test and sign off kernelhold
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := kh_core kh_src kh_ota kh_bias kh_phase
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist test demo signoff clean
+
+all: netlist test
+
+# ------------------------------------------------------------------------------
+# Schematic netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist itself is checked.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
+	    --tcl 'set undo_type memory' $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is missing or cut"; exit 1; }
+	@grep -q '^\*\*\.ends' $@ || { echo "netlist of $* is cut"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+# Two cells sampling and holding at tt: input against held current.
+demo: netlist
+	signoff sim signoff/kernelhold.toml lin --corner tt
+	tclsh tcl/demo.tcl build/signoff/kernelhold.sim.lin/spec/lin/tt/lin.dat
+
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+kernelhold lin: held current against input over 17 levels
+* ------------------------------------------------------------------------------
+* lin.sp  linearity and gain of cell A into cell B
+* ------------------------------------------------------------------------------
+
+.include spice/kh_cell.spice
+.include benches/rig.spice
+
+* supply, clock and input
+vsupply vdd 0 pwl(0 0 2u {vdd})
+vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
+
+* Level k is sampled in period 4 + k and set 250 ns before, while A holds.
+vsig   sig 0 pwl(0 0  3.75u 0  3.755u 0  4.75u 0  4.755u -4  5.75u -4  5.755u 4  6.75u 4
++ 6.755u -2  7.75u -2  7.755u 2  8.75u 2  8.755u -3  9.75u -3  9.755u 3  10.75u 3
++ 10.755u -1  11.75u -1  11.755u 1  12.75u 1  12.755u -3.5  13.75u -3.5  13.755u 3.5
++ 14.75u 3.5  14.755u -2.5  15.75u -2.5  15.755u 2.5  16.75u 2.5  16.755u -1.5
++ 17.75u -1.5  17.755u 1.5  18.75u 1.5  18.755u -0.5  19.75u -0.5  19.755u 0.5)
+
+.options method=gear
+.save v(vdd) v(xa.phh_b) i(vmp) i(vmn)
+
+.control
+tran 0.5n 21.2u 0 5n
+
+* Negative values are bracketed because compose reads "0 -4" as one difference.
+compose levels values 0 (-4) 4 (-2) 2 (-3) 3 (-1) 1 (-3.5) 3.5 (-2.5) 2.5 (-1.5) 1.5 (-0.5) 0.5
+meas tran supply find v(vdd) at=21u > /dev/null
+let threshold = 0.2 * supply
+
+* ------------------------------------------------------------------------------
+* Readings 2 ns before A's output switch opens
+* ------------------------------------------------------------------------------
+
+echo "# kernelhold table lin" > lin.dat
+echo "# columns level in_na out_na t_ns gate_v vdd_v" >> lin.dat
+let k = 0
+while k < 17
+  let rising = (5 + k) * 1u
+  meas tran opens when v(xa.phh_b)=$&threshold rise=1 td=$&rising > /dev/null
+  let reading = opens - 2n
+  meas tran ip find i(vmp) at=$&reading > /dev/null
+  meas tran in find i(vmn) at=$&reading > /dev/null
+  meas tran gate find v(xa.phh_b) at=$&reading > /dev/null
+  let level = levels[k] * 1000
+  let held = (in - ip) * 1e9
+  let when = reading * 1e9
+  echo "$&k $&level $&held $&when $&gate $&supply" >> lin.dat
+  let k = k + 1
+end
+echo "# end 17" >> lin.dat
+.endc
+.end

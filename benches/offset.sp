@@ -1,0 +1,27 @@
+kernelhold offset: held current of cell A at zero input
+* ------------------------------------------------------------------------------
+* offset.sp  one mismatch sample a run
+* ------------------------------------------------------------------------------
+
+.include spice/kh_cell.spice
+.include benches/rig.spice
+
+vsupply vdd 0 pwl(0 0 2u {vdd})
+vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
+vsig    sig 0 dc 0
+
+.options method=gear
+.save v(vdd) v(xa.phh_b) i(vmp) i(vmn)
+
+.control
+tran 1n 6.2u 0 5n
+meas tran supply find v(vdd) at=6u > /dev/null
+let threshold = 0.2 * supply
+meas tran opens when v(xa.phh_b)=$&threshold rise=1 td=6u > /dev/null
+let reading = opens - 2n
+meas tran ip find i(vmp) at=$&reading > /dev/null
+meas tran in find i(vmn) at=$&reading > /dev/null
+let ioff_na = (in - ip) * 1e9
+echo "ioff_na = $&ioff_na"
+.endc
+.end

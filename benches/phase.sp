@@ -1,0 +1,158 @@
+kernelhold phase generator: timing, guards and supply current
+* ------------------------------------------------------------------------------
+* phase.sp  timing bench of the phase generator
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supply and clock
+* ------------------------------------------------------------------------------
+
+Vsup   vdd   0  pwl(0 0 10u {vdd})
+Vidd   vdd   vdd_on   0
+Vss    vss   0  0
+
+* The clock keeps its full level while the supply ramps, as it would from a
+* chip clock tree that is already up.
+Vclk   clk_src  0  pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+Rclk   clk_src  clk      1k
+Rclk2  clk_src  clk_off  1k
+
+* Switch bodies and channels are held by the core's nodes in the cell, so
+* ideal sources stand in for them here.
+Vsw    nsw   0  0.9
+Vx     nx    0  0.55
+
+* ------------------------------------------------------------------------------
+* Miller on
+* ------------------------------------------------------------------------------
+
+xdut   vdd_on vss clk vdd phs_b phe phh_b  kh_phase
+
+* switch gates
+XS1    nsw phs_b nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XS2    nsw phs_b nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XS3    nx  phe   nx  vss  sky130_fd_pr__nfet_01v8     L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XS4    nx  phe   nx  vss  sky130_fd_pr__nfet_01v8     L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XSo1   nsw phh_b nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XSo2   nsw phh_b nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* wire estimates
+Cw_phs_b  phs_b  0  10f
+Cw_phe    phe    0  10f
+Cw_phh_b  phh_b  0  10f
+
+* ------------------------------------------------------------------------------
+* Miller off
+* ------------------------------------------------------------------------------
+
+xoff   vdd vss clk_off 0 phs_b_off phe_off phh_b_off  kh_phase
+
+* switch gates
+XT1    nsw phs_b_off nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XT2    nsw phs_b_off nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XT3    nx  phe_off   nx  vss  sky130_fd_pr__nfet_01v8     L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XT4    nx  phe_off   nx  vss  sky130_fd_pr__nfet_01v8     L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XTo1   nsw phh_b_off nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XTo2   nsw phh_b_off nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* wire estimates
+Cw_phs_b_off  phs_b_off  0  10f
+Cw_phe_off    phe_off    0  10f
+Cw_phh_b_off  phh_b_off  0  10f
+
+* ------------------------------------------------------------------------------
+* Measurements on the second period after the ramp
+* ------------------------------------------------------------------------------
+
+.tran 0.1n 12.6u 0 1n
+.save v(vdd) v(clk) v(phs_b) v(phe) v(phh_b) v(phe_off) i(Vidd)
+
+.control
+run
+
+* Raw crossings go to /dev/null so that the log carries the figures alone.
+meas tran supply find v(vdd) at=12.4u > /dev/null
+let lo  = 0.1*supply
+let mid = 0.5*supply
+let hi  = 0.9*supply
+let rise_from = 11.4u
+let fall_from = 11.9u
+let period_end = 12.5u
+
+* clock edges
+meas tran clk_r     when v(clk)=$&mid   rise=1 from=$&rise_from > /dev/null
+meas tran clk_f     when v(clk)=$&mid   fall=1 from=$&fall_from > /dev/null
+
+* sampling end and hold start
+meas tran phe_f     when v(phe)=$&mid   fall=1 from=$&fall_from > /dev/null
+meas tran phs_b_r   when v(phs_b)=$&mid rise=1 from=$&fall_from > /dev/null
+meas tran phh_b_f   when v(phh_b)=$&mid fall=1 from=$&fall_from > /dev/null
+meas tran phe_f10   when v(phe)=$&lo    fall=1 from=$&fall_from > /dev/null
+meas tran phs_b_r10 when v(phs_b)=$&lo  rise=1 from=$&fall_from > /dev/null
+meas tran phs_b_r90 when v(phs_b)=$&hi  rise=1 from=$&fall_from > /dev/null
+meas tran phh_b_f90 when v(phh_b)=$&hi  fall=1 from=$&fall_from > /dev/null
+
+* hold end and sampling start
+meas tran phh_b_r   when v(phh_b)=$&mid rise=1 from=$&rise_from > /dev/null
+meas tran phs_b_f   when v(phs_b)=$&mid fall=1 from=$&rise_from > /dev/null
+meas tran phh_b_r90 when v(phh_b)=$&hi  rise=1 from=$&rise_from > /dev/null
+meas tran phs_b_f90 when v(phs_b)=$&hi  fall=1 from=$&rise_from > /dev/null
+
+* output edges, 10 to 90 %
+meas tran phs_b_tr trig v(phs_b) val=$&lo rise=1 from=$&fall_from targ v(phs_b) val=$&hi rise=1 from=$&fall_from > /dev/null
+meas tran phs_b_tf trig v(phs_b) val=$&hi fall=1 from=$&rise_from targ v(phs_b) val=$&lo fall=1 from=$&rise_from > /dev/null
+meas tran phe_tr   trig v(phe)   val=$&lo rise=1 from=$&rise_from targ v(phe)   val=$&hi rise=1 from=$&rise_from > /dev/null
+meas tran phe_tf   trig v(phe)   val=$&hi fall=1 from=$&fall_from targ v(phe)   val=$&lo fall=1 from=$&fall_from > /dev/null
+meas tran phh_b_tr trig v(phh_b) val=$&lo rise=1 from=$&rise_from targ v(phh_b) val=$&hi rise=1 from=$&rise_from > /dev/null
+meas tran phh_b_tf trig v(phh_b) val=$&hi fall=1 from=$&fall_from targ v(phh_b) val=$&lo fall=1 from=$&fall_from > /dev/null
+
+* supply current and the Miller-off level of phe
+meas tran idd     avg i(Vidd)    from=$&clk_r to=$&period_end > /dev/null
+meas tran phe_low min v(phe_off) from=$&clk_r to=$&period_end > /dev/null
+
+* figures
+let t_d_ns         = (phe_f - clk_f)*1e9
+let t_e_ns         = (phs_b_r - phe_f)*1e9
+let t_no_ns        = (phh_b_f - phs_b_r)*1e9
+let t_ho_ns        = (phh_b_r - clk_r)*1e9
+let t_ho_margin_ns = t_ho_ns - (phs_b_r - clk_f)*1e9
+let t_no_start_ns  = (phs_b_f - phh_b_r)*1e9
+let pass_margin_ns = (phh_b_f - clk_f)*1e9 - t_ho_ns
+let guard_e_ns     = (phs_b_r10 - phe_f10)*1e9
+let guard_end_ns   = (phh_b_f90 - phs_b_r90)*1e9
+let guard_start_ns = (phs_b_f90 - phh_b_r90)*1e9
+let window_ns      = (phs_b_r - phs_b_f)*1e9
+let edge_phs_b_ns  = phs_b_tr*1e9
+let edge_phe_ns    = phe_tr*1e9
+let edge_phh_b_ns  = phh_b_tr*1e9
+if phs_b_tf > phs_b_tr
+  let edge_phs_b_ns = phs_b_tf*1e9
+end
+if phe_tf > phe_tr
+  let edge_phe_ns = phe_tf*1e9
+end
+if phh_b_tf > phh_b_tr
+  let edge_phh_b_ns = phh_b_tf*1e9
+end
+let idd_ua         = idd*1e6
+let phe_off_min_v  = phe_low
+
+echo "t_d_ns = $&t_d_ns"
+echo "t_e_ns = $&t_e_ns"
+echo "pass_margin_ns = $&pass_margin_ns"
+echo "t_no_ns = $&t_no_ns"
+echo "t_ho_ns = $&t_ho_ns"
+echo "t_ho_margin_ns = $&t_ho_margin_ns"
+echo "t_no_start_ns = $&t_no_start_ns"
+echo "guard_e_ns = $&guard_e_ns"
+echo "guard_end_ns = $&guard_end_ns"
+echo "guard_start_ns = $&guard_start_ns"
+echo "window_ns = $&window_ns"
+echo "edge_phs_b_ns = $&edge_phs_b_ns"
+echo "edge_phe_ns = $&edge_phe_ns"
+echo "edge_phh_b_ns = $&edge_phh_b_ns"
+echo "idd_ua = $&idd_ua"
+echo "phe_off_min_v = $&phe_off_min_v"
+.endc
+
+.end

@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# bestfit.tcl  least-squares line and worst deviation
+# ------------------------------------------------------------------------------
+
+namespace eval bestfit {
+    namespace export line worst check
+}
+
+# Slope and intercept of y against x.
+proc bestfit::line {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "bestfit: [llength $xs] inputs against [llength $ys] outputs"
+    }
+    if {$count < 3} {
+        error "bestfit: $count points, three at least"
+    }
+    set sumx 0.0
+    set sumy 0.0
+    foreach x $xs y $ys {
+        set sumx [expr {$sumx + $x}]
+        set sumy [expr {$sumy + $y}]
+    }
+    set meanx [expr {$sumx / $count}]
+    set meany [expr {$sumy / $count}]
+
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanx) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanx) * ($y - $meany)}]
+    }
+    if {$sxx == 0.0} {
+        error "bestfit: every input is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$meany - $slope * $meanx}]]
+}
+
+# Worst absolute deviation from the line, and the input where it lies.
+proc bestfit::worst {xs ys} {
+    lassign [line $xs $ys] slope intercept
+    set worst -1.0
+    set where {}
+    foreach x $xs y $ys {
+        set deviation [expr {abs($y - $intercept - $slope * $x)}]
+        if {$deviation > $worst} {
+            set worst $deviation
+            set where $x
+        }
+    }
+    return [list $worst $where $slope $intercept]
+}
+
+# ------------------------------------------------------------------------------
+# Held-current sweep
+# ------------------------------------------------------------------------------
+
+# Rows carry the input, the output read, and the output switch's gate and
+# the supply at the reading. A reading is held only while that PMOS gate is
+# low, below a third of the supply.
+proc bestfit::check {rows columns} {
+    set inputs  [table::column $rows $columns in_na]
+    set outputs [table::column $rows $columns out_na]
+    set gates   [table::column $rows $columns gate_v]
+    set supply  [table::column $rows $columns vdd_v]
+
+    foreach input $inputs gate $gates vdd $supply {
+        if {$gate > $vdd / 3.0} {
+            error "bestfit: reading at $input nA taken with the output switch open"
+        }
+    }
+
+    lassign [worst $inputs $outputs] deviation where slope intercept
+    if {$slope < 0.9 || $slope > 1.1} {
+        error "bestfit: slope $slope is outside 0.9 to 1.1"
+    }
+    return [list $deviation $where $slope $intercept]
+}

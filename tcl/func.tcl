@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# func.tcl  worst pattern error of the two-cell testbench
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {table pattern} {
+    source [file join $root tcl $library.tcl]
+}
+
+set columns {stage level in_na out_na t_ns gate_v vdd_v}
+set rows [table::read [file join $env(SIGNOFF_DIR) func.dat] func $columns]
+if {[llength $rows] != 8} {
+    error "func: [llength $rows] readings, not 8"
+}
+lassign [pattern::worst $rows $columns] worst where
+
+puts [format "err_max_na = %.3f" $worst]
+puts [format "err_stage = %d" [expr {int([lindex $where 0])}]]

@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# table.tcl  readers for testbench tables and waveforms
+# ------------------------------------------------------------------------------
+
+namespace eval table {
+    namespace export read wave
+}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc table::number {text where} {
+    if {![string is double -strict $text]} {
+        error "$where: '$text' is not a number"
+    }
+    set value [expr {double($text)}]
+    if {$value != $value || abs($value) > 1e300} {
+        error "$where: '$text' is not a finite number"
+    }
+    return $value
+}
+
+proc table::lines {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [split [string trimright $text "\n"] "\n"]
+}
+
+# ------------------------------------------------------------------------------
+# Deck tables
+# ------------------------------------------------------------------------------
+
+# A deck writes "# kernelhold table NAME", "# columns ...", rows, and
+# "# end N" last, so a run that stopped early leaves no end line.
+proc table::read {path name columns} {
+    set lines [lines $path]
+    if {[lindex $lines 0] ne "# kernelhold table $name"} {
+        error "$path: not a $name table"
+    }
+    if {[lindex $lines 1] ne "# columns $columns"} {
+        error "$path: columns are not '$columns'"
+    }
+    set width [llength $columns]
+    set rows {}
+    set count -1
+    foreach line [lrange $lines 2 end] {
+        if {$count >= 0} {
+            error "$path: text after the end line"
+        }
+        if {[regexp {^# end (\d+)$} $line -> count]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path: row '$line' has [llength $fields] fields, not $width"
+        }
+        set row {}
+        foreach field $fields column $columns {
+            lappend row [number $field "$path, column $column"]
+        }
+        lappend rows $row
+    }
+    if {$count < 0} {
+        error "$path: truncated, no end line"
+    }
+    if {$count != [llength $rows]} {
+        error "$path: truncated, [llength $rows] rows where the end line says $count"
+    }
+    return $rows
+}
+
+# One column of a row list, by name.
+proc table::column {rows columns name} {
+    set index [lsearch -exact $columns $name]
+    if {$index < 0} {
+        error "no column $name"
+    }
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Waveforms from wrdata
+# ------------------------------------------------------------------------------
+
+# wrdata writes a scale and a value column for each vector. Returns the
+# scale followed by one list per vector.
+proc table::wave {path vectors} {
+    set lines [lines $path]
+    set width [expr {2 * $vectors}]
+    set scale {}
+    set traces [lrepeat $vectors {}]
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            error "$path: line $number has [llength $fields] fields, not $width"
+        }
+        lappend scale [number [lindex $fields 0] "$path, line $number"]
+        for {set k 0} {$k < $vectors} {incr k} {
+            set value [number [lindex $fields [expr {2 * $k + 1}]] "$path, line $number"]
+            lset traces $k [linsert [lindex $traces $k] end $value]
+        }
+    }
+    if {[llength $scale] < 2} {
+        error "$path: fewer than two points"
+    }
+    set previous -Inf
+    foreach point $scale {
+        if {$point <= $previous} {
+            error "$path: scale does not rise"
+        }
+        set previous $point
+    }
+    return [list $scale {*}$traces]
+}

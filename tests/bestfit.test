@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# bestfit.test  best-fit line of the held-current sweep
+# ------------------------------------------------------------------------------
+
+set cases [file join [file dirname [info script]] cases]
+set linColumns {level in_na out_na t_ns gate_v vdd_v}
+
+proc linFigures {name} {
+    set rows [table::read [file join $::cases $name] lin $::linColumns]
+    return [bestfit::check $rows $::linColumns]
+}
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+test bestfit-line-exact {a known line gives zero error and unit slope} -body {
+    lassign [linFigures lin_line.dat] deviation where slope intercept
+    list [expr {abs($deviation) < 1e-9}] [expr {abs($slope - 1.0) < 1e-12}] \
+        [expr {abs($intercept) < 1e-9}]
+} -result {1 1 1}
+
+test bestfit-line-offset {slope and intercept of an offset line} -body {
+    lassign [bestfit::line {-2 0 1 3} {-2.5 1.5 3.5 7.5}] slope intercept
+    list [format %.6f $slope] [format %.6f $intercept]
+} -result {2.000000 1.500000}
+
+test bestfit-doubled-slope-measured {a doubled slope reads as 2, not 1} -body {
+    set rows [table::read [file join $cases lin_doubled.dat] lin $linColumns]
+    lassign [bestfit::line [table::column $rows $linColumns in_na] \
+                 [table::column $rows $linColumns out_na]] slope
+    format %.9f $slope
+} -result 2.000000000
+
+test bestfit-doubled-slope-caught {a doubled slope fails the sweep} -body {
+    linFigures lin_doubled.dat
+} -returnCodes error -match glob -result {*slope 2.0* is outside 0.9 to 1.1}
+
+test bestfit-swapped-phase {a reading with the output switch open fails} -body {
+    linFigures lin_swapped.dat
+} -returnCodes error -match glob -result {*output switch open*}
+
+# ------------------------------------------------------------------------------
+# Worst deviation in either order
+# ------------------------------------------------------------------------------
+
+# Deviations of +2, -9, +12 and -5 nA sum to zero with no slope, so the
+# fitted line is the identity and the worst is 12 nA at +1000 nA.
+test bestfit-worst-first {worst deviation listed first} -body {
+    lassign [linFigures lin_order_a.dat] deviation where
+    list [format %.3f $deviation] [format %.0f $where]
+} -result {12.000 1000}
+
+test bestfit-worst-last {worst deviation listed last} -body {
+    lassign [linFigures lin_order_b.dat] deviation where
+    list [format %.3f $deviation] [format %.0f $where]
+} -result {12.000 1000}
+
+test bestfit-worst-sign {a negative deviation larger than the positive ones wins} -body {
+    lassign [bestfit::worst {-1 0 1 2} {-1 0.2 1 1.6}] deviation
+    expr {$deviation > 0.1}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Broken tables
+# ------------------------------------------------------------------------------
+
+test bestfit-truncated {a table with no end line fails} -body {
+    linFigures lin_truncated.dat
+} -returnCodes error -match glob -result {*truncated*}
+
+test bestfit-short {a table shorter than its end line fails} -body {
+    linFigures lin_short.dat
+} -returnCodes error -match glob -result {*truncated, 16 rows*17*}
+
+test bestfit-garbled {a garbled number fails} -body {
+    linFigures lin_garbled.dat
+} -returnCodes error -match glob -result {*not a number*}
+
+test bestfit-missing {a missing table fails} -body {
+    linFigures lin_absent.dat
+} -returnCodes error -match glob -result {*missing}
+
+test bestfit-too-few {two points are not a sweep} -body {
+    bestfit::line {0 1} {0 1}
+} -returnCodes error -match glob -result {*three at least}

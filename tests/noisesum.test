@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# noisesum.test  integrated noise
+# ------------------------------------------------------------------------------
+
+# Thermal noise of R into C on a log grid from 1 Hz to 1 THz, 100 points a
+# decade. Its integral is kT/C.
+proc resistorIntoCapacitor {resistance capacitance kelvin} {
+    set boltzmann 1.380649e-23
+    set corner [expr {1.0 / (2.0 * acos(-1.0) * $resistance * $capacitance)}]
+    set frequencies {}
+    set density {}
+    for {set k 0} {$k <= 1200} {incr k} {
+        set frequency [expr {10.0 ** ($k / 100.0)}]
+        lappend frequencies $frequency
+        lappend density [expr {4.0 * $boltzmann * $kelvin * $resistance / (1.0 + ($frequency / $corner) ** 2)}]
+    }
+    return [list $frequencies $density]
+}
+
+test noisesum-ktc {R into C integrates to kT/C} -body {
+    lassign [resistorIntoCapacitor 10e3 1e-12 300.15] frequencies density
+    set rms [noisesum::integrate $frequencies $density]
+    set expected [expr {sqrt(1.380649e-23 * 300.15 / 1e-12)}]
+    list [expr {abs($rms / $expected - 1.0) < 0.002}] [format %.1f [expr {$rms * 1e6}]]
+} -result {1 64.4}
+
+test noisesum-ktc-capacitance {four times the capacitance halves the noise} -body {
+    lassign [resistorIntoCapacitor 10e3 4e-12 300.15] frequencies density
+    format %.1f [expr {[noisesum::integrate $frequencies $density] * 1e6}]
+} -result 32.2
+
+test noisesum-white {white density over a band, in nV} -body {
+    format %.1f [expr {1e9 * [noisesum::integrate {0 1e6} {4e-18 4e-18}]}]
+} -result 2000.0
+
+test noisesum-total {parts add as squares, in any order} -body {
+    list [noisesum::total {3.0 4.0 12.0}] [noisesum::total {12.0 3.0 4.0}]
+} -result {13.0 13.0}
+
+test noisesum-negative {a negative density fails} -body {
+    noisesum::integrate {1 2 3} {1e-18 -1e-18 1e-18}
+} -returnCodes error -match glob -result {*negative density*}
+
+test noisesum-order {frequencies that go back fail} -body {
+    noisesum::integrate {1 3 2} {1e-18 1e-18 1e-18}
+} -returnCodes error -match glob -result {*do not rise*}
+
+test noisesum-garbled {a garbled part fails} -body {
+    noisesum::total {3.0 n/a}
+} -returnCodes error -match glob -result {*part 'n/a'}
+
+test noisesum-empty {no part fails} -body {
+    noisesum::total {}
+} -returnCodes error -match glob -result {*no part}
