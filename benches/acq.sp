@@ -16,7 +16,7 @@ vpa     pa 0 pwl(0 0  1n 1  500n 1  501n 0  1u 0  1.001u 1  1.5u 1  1.501u 0  2u
 * step midpoint at 4.3025 us
 vsig    sig 0 pwl(0 0  3.75u 0  3.755u -4  4.3u -4  4.305u 4)
 
-.options method=gear
+.options method=gear reltol=3e-4
 .save v(xa.xcore.sp) v(xa.xcore.sn)
 
 .control

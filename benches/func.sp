@@ -14,7 +14,7 @@ vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 vsig    sig 0 pwl(0 0  11.75u 0  11.755u 4  12.75u 4  12.755u -4  13.75u -4  13.755u 0
 + 14.75u 0  14.755u 2.5)
 
-.options method=gear
+.options method=gear reltol=3e-4
 .save v(vdd) v(xa.phh_b) v(xb.phh_b) i(vmp) i(vmn) i(vlp) i(vln)
 
 .control

@@ -17,7 +17,7 @@ vsig   sig 0 pwl(0 0  3.75u 0  3.755u 0  4.75u 0  4.755u -4  5.75u -4  5.755u 4 
 + 14.75u 3.5  14.755u -2.5  15.75u -2.5  15.755u 2.5  16.75u 2.5  16.755u -1.5
 + 17.75u -1.5  17.755u 1.5  18.75u 1.5  18.755u -0.5  19.75u -0.5  19.755u 0.5)
 
-.options method=gear
+.options method=gear reltol=3e-4
 .save v(vdd) v(xa.phh_b) i(vmp) i(vmn)
 
 .control

@@ -21,15 +21,16 @@ bheld   held   0 v = i(vop) - i(von)
 
 .control
 op
-let supply = v(vdd)
+let level = v(vdd)
+set supply = "$&level"
 
 * ------------------------------------------------------------------------------
 * Sampling: frozen noise, its S3 share, and the sampling network's response
 * ------------------------------------------------------------------------------
 
 alter vphs dc = 0
-alter vphe dc = $&supply
-alter vphh dc = $&supply
+alter vphe dc = $supply
+alter vphh dc = $supply
 
 noise v(frozen) iinp dec 20 1 10g
 setplot previous
@@ -52,7 +53,7 @@ alter @iinn[acmag] = 0
 * Hold: gate noise from the amplifier loop, and the output current noise
 * ------------------------------------------------------------------------------
 
-alter vphs dc = $&supply
+alter vphs dc = $supply
 alter vphe dc = 0
 alter vphh dc = 0
 

@@ -7,19 +7,19 @@ kernelhold pm: Miller and CMFB loop margins, hold and sampling
 
 .control
 op
-let supply = v(vdd)
+let level = v(vdd)
+set supply = "$&level"
 
-let config = 0
-while config < 2
-  if config = 0
-    alter vphs dc = $&supply
+foreach config 0 1
+  if $config = 0
+    alter vphs dc = $supply
     alter vphe dc = 0
     alter vphh dc = 0
     set name = hold
   else
     alter vphs dc = 0
-    alter vphe dc = $&supply
-    alter vphh dc = $&supply
+    alter vphe dc = $supply
+    alter vphh dc = $supply
     set name = sample
   end
 
@@ -64,8 +64,6 @@ while config < 2
   wrdata {$name}_cmfb_i.dat tir tii
   alter @ibsp[acmag] = 0
   alter @ibsn[acmag] = 0
-
-  let config = config + 1
 end
 .endc
 .end

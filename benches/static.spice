@@ -23,6 +23,13 @@ vphs   phs_b 0 dc 0
 vphe   phe   0 dc 0
 vphh   phh_b 0 dc 0
 
+* The early switches leak at 125 C, so in hold the floating inputs would
+* settle far from vcm and the operating point would not be the one that a
+* hold phase starts from. These inductors close X to Y at DC only, as S3
+* did while sampling, and are open from 1 Hz up.
+lxp    yp xpo 1t
+lxn    yn xno 1t
+
 * amplifier inputs: + on the amplifier side, - on the core side
 vbxp   xpo xpc  dc 0 ac 0
 vbxn   xno xnc  dc 0 ac 0 180

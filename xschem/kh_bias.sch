@@ -88,10 +88,10 @@ C {lab_pin.sym} 1920 500 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 750 0 0 {name=M11 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 720 0 1 {name=l56 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1880 750 0 0 {name=l57 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 1920 780 0 1 {name=l58 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1920 780 0 1 {name=l58 sig_type=std_logic lab=vnr}
 C {lab_pin.sym} 1920 750 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1920 1000 0 0 {name=R6 W=0.35 L=551 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 970 0 0 {name=l60 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1920 970 0 0 {name=l60 sig_type=std_logic lab=vnr}
 C {lab_pin.sym} 1920 1030 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 1000 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 250 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=10 spiceprefix=X}
@@ -100,6 +100,24 @@ C {lab_pin.sym} 2400 280 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 500 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=10 spiceprefix=X}
 C {lab_pin.sym} 2400 470 0 1 {name=l65 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2400 530 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2920 0 0 0 {name=R7 W=0.35 L=149.59 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2920 -30 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 30 0 0 {name=l68 sig_type=std_logic lab=ma}
+C {lab_pin.sym} 2900 0 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 250 0 0 {name=M12 L=1 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 220 0 1 {name=l70 sig_type=std_logic lab=ma}
+C {lab_pin.sym} 2880 250 0 0 {name=l71 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2920 280 0 1 {name=l72 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2920 250 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 500 0 0 {name=M13 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 470 0 1 {name=l74 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2880 500 0 0 {name=l75 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2920 530 0 1 {name=l76 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2920 500 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2920 1000 0 0 {name=R8 W=0.35 L=551 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2920 970 0 0 {name=l78 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2920 1030 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 1000 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {----------------------------------------
 reference mirror
 ----------------------------------------} 140 -130 0 0 0.3 0.3 {}
@@ -122,13 +140,21 @@ T {5 x source resistor} 1460 -20 0 0 0.25 0.25 {}
 T {two source fingers} 1470 230 0 0 0.25 0.25 {}
 T {two cascode fingers} 1470 480 0 0 0.25 0.25 {}
 T {----------------------------------------
-vnc and vcm, 1 uA
+vnc, 1 uA
 ----------------------------------------} 1840 -130 0 0 0.3 0.3 {}
 T {10 x source resistor} 1960 -20 0 0 0.25 0.25 {}
 T {one source finger} 1970 230 0 0 0.25 0.25 {}
 T {one cascode finger} 1970 480 0 0 0.25 0.25 {}
-T {T1 drains 60 mV below vcm} 1970 730 0 0 0.25 0.25 {}
-T {550 kOhm, vcm 0.55 V} 1960 980 0 0 0.25 0.25 {}
+T {T1 drains 60 mV below vnr} 1970 730 0 0 0.25 0.25 {}
+T {550 kOhm, as the vcm resistor} 1960 980 0 0 0.25 0.25 {}
+T {----------------------------------------
+vcm, 1 uA
+----------------------------------------} 2840 -130 0 0 0.3 0.3 {}
+T {own branch, so cascode edges on vnc stay off vcm} 2960 -60 0 0 0.25 0.25 {}
+T {10 x source resistor} 2960 -20 0 0 0.25 0.25 {}
+T {one source finger} 2970 230 0 0 0.25 0.25 {}
+T {one cascode finger} 2970 480 0 0 0.25 0.25 {}
+T {550 kOhm, vcm 0.55 V} 2960 980 0 0 0.25 0.25 {}
 T {----------------------------------------
 decoupling
 ----------------------------------------} 2340 -130 0 0 0.3 0.3 {}
