@@ -37,7 +37,7 @@ setplot previous
 wrdata frozen.dat onoise_spectrum
 noise v(xterm) iinp dec 20 1 10g
 setplot previous
-wrdata s3.dat onoise_spectrum
+wrdata xterm.dat onoise_spectrum
 
 alter @iinp[acmag] = 0.5
 alter @iinn[acmag] = 0.5

@@ -57,8 +57,12 @@ proc sampled {frequencies power scale} {
 
 lassign [spectrum frozen] frequencies power
 set frozen [expr {$gm * [noisesum::integrate $frequencies $power] * 1e9}]
-lassign [spectrum s3] frequencies power
-set s3 [expr {$gm * [noisesum::integrate $frequencies $power] * 1e9}]
+
+# The X term alone holds the charge that S3 freezes on X (its own noise and
+# the amplifier's). It is correlated with the gate noise, so it is printed
+# as a share and not added to the frozen part.
+lassign [spectrum xterm] frequencies power
+set frozenX [expr {$gm * [noisesum::integrate $frequencies $power] * 1e9}]
 
 lassign [spectrum hold] frequencies power
 set hold [expr {[noisesum::integrate $frequencies [sampled $frequencies $power [expr {$gm * $gm}]]] * 1e9}]
@@ -72,7 +76,7 @@ set direct [expr {sqrt($output * $output - $hold * $hold)}]
 puts "note: in_rms_na is an estimate from .noise and kT/C, not a periodic noise analysis"
 puts [format "in_rms_na = %.4f" [noisesum::total [list $frozen $hold $direct]]]
 puts [format "frozen_na = %.4f" $frozen]
-puts [format "s3_na = %.4f" $s3]
+puts [format "frozen_x_na = %.4f" $frozenX]
 puts [format "hold_na = %.4f" $hold]
 puts [format "direct_na = %.4f" $direct]
 puts [format "gm_eff_us = %.3f" [expr {$gm * 1e6}]]
