@@ -9,9 +9,9 @@ kernelhold atten: injection error with Miller on and off
 vsupply vdd 0 pwl(0 0 2u {vdd})
 vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 
-* A samples +4 uA in period 8, -4 uA in period 9 and 0 in period 10, once
-* the bias has settled from the ramp.
-vsig    sig 0 pwl(0 0  7.75u 0  7.755u 4  8.75u 4  8.755u -4  9.75u -4  9.755u 0)
+* A samples +4 uA in period 6, -4 uA in period 7 and 0 in period 8, once
+* vcm has settled from the ramp.
+vsig    sig 0 pwl(0 0  5.75u 0  5.755u 4  6.75u 4  6.755u -4  7.75u -4  7.755u 0)
 
 .options method=gear reltol=3e-4
 .save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn)
@@ -20,13 +20,13 @@ vsig    sig 0 pwl(0 0  7.75u 0  7.755u 4  8.75u 4  8.755u -4  9.75u -4  9.755u 0
 * Results are kept in shell variables, because vectors stay behind in the
 * plot of the run that made them.
 foreach run 0 1
-  tran 0.5n 11.1u 0 5n
+  tran 0.5n 9.1u 0 5n
 
 * gates just before the clock falls and at the end of hold
   let period = 0
   while period < 3
-    let before = (8.5 + period) * 1u - 1n
-    let after = (9 + period) * 1u
+    let before = (6.5 + period) * 1u - 1n
+    let after = (7 + period) * 1u
     meas tran gp_before find v(xa.xcore.gp) at=$&before > /dev/null
     meas tran gn_before find v(xa.xcore.gn) at=$&before > /dev/null
 

@@ -52,9 +52,11 @@ now has its own 1 uA branch instead of sharing the vnc diode.
 
 vcm took about 7 us to settle after the supply ramp, and the common mode of
 the held gates drifted with it, by about 1 mV within a hold phase at 4.5 us.
-The attenuation testbench read this drift as injection error. The separate
-vcm branch of 1.4 shortens the settling, and the attenuation testbench
-measures from 8 us on.
+The attenuation testbench read this drift as injection error. With the
+separate vcm branch of 1.4, vcm is within 0.2 mV of its final value 2.5 us
+after the ramp, and the attenuation testbench measures from 6 us on. The
+offset testbench reads at 6 us: read at 4 us after a 1 us ramp, two mismatch
+samples moved by up to 22 nA, and read at 9 us they moved by 0.1 nA.
 
 2. Phase generator
 ==================
