@@ -92,7 +92,8 @@ The table lists every finding that held for the plan.
        adds a held-current error through gm_p - gm_n. The differential
        gate-voltage ratio does not see it.
      - serious
-     - Confirmed by simulation at tt: 1.06 nA with Miller on against
-       0.72 nA with Miller off. The held-current ratio is a row of its own; the
-       fix (cancelling S1's common-mode charge) is not done yet.
+     - Confirmed by simulation at tt: 1.07 nA with Miller on against
+       0.71 nA with Miller off. The held-current ratio is a row of the
+       project's own. The fix, cancelling S1's common-mode charge, is not
+       done yet.
      - atten (ratio_held) at tt, in CI, open in the pending list

@@ -52,17 +52,17 @@ inp o--------+                     +-------o inn
 
 The table gives every row of the specification with its best figure so far.
 All figures come from the schematic (xschem netlists with junction areas and
-estimated wire loads), simulated by `signoff sim signoff/kernelhold.toml
-BENCH --corner C` on 2026-12-20. The core is not drawn yet, so rows that the
-specification holds on the extracted core are given on the schematic. The
-noise figure is an estimate from .noise and kT/C, not a periodic noise
-analysis.
+estimated wire loads), in the CI run of `signoff run signoff/kernelhold.toml`
+on 2026-12-20 (`bash .ci/run` in a fresh clone). The core is not drawn yet,
+so rows that the specification holds on the extracted core are given on the
+schematic. The noise figure is an estimate from .noise and kT/C, not a
+periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Signal-dependent error (nA) | 6 max | 0.26 | 1.10 | 1.03 | 0.86 | lin |
 | Current gain | 0.995 to 1.005 | 1.0012 | 1.0001 | 0.9991 | 1.0016 | lin |
-| Injection attenuation, gate voltage | 10 min | 4576 (see 2.1) | | | | atten |
+| Injection attenuation, gate voltage | 10 min | 3716 (see 2.1) | | | | atten |
 | Acquisition (ns) | 350 max | 247 | 280 | 322 | 224 | acq |
 | Hold phase margin (deg) | 55 min | 62.2 | 59.0 | 65.8 | 66.9 | pm |
 | CMFB phase margin (deg) | 55 min | 78.7 | 79.2 | 78.8 | 79.8 | pm |
@@ -70,7 +70,7 @@ analysis.
 | Held-current noise, estimate (nA rms) | 5 max | 8.45 (unmet) | | | | noise |
 | Supply power (uW) | 120 max | 89.2 | | | | power |
 | Two-cell function from a ramp (nA) | 80 max | 6.6 | 11.7 | 20.5 | 8.3 | func |
-| Offset sigma, stretch (nA) | 40 max | 2.9 (2 samples) | | | | offset |
+| Offset sigma, stretch (nA) | 40 max | 2.90 (20 samples) | | | | offset |
 | Model agreement (nA) | 2 max | not built | | | | model |
 | Model SFDR, stretch (dB) | 62 min | not built | | | | model |
 
@@ -80,12 +80,12 @@ corner were run at the four corners.
 
 ### 2.1 Injection attenuation
 
-With Miller off the differential gate error at full scale is 24.8 uV at tt.
-With Miller on it reads 5.4 nV, which is close to what the transient can
-resolve at its tolerance (reltol 3e-4), so the ratio of 4576 is well above 10
-but is not a precise number. Taken on the held current (each side's gate
-error times its own gm), the error is 0.72 nA with Miller off and 1.06 nA
-with Miller on. S1's common-mode
+With Miller off the differential gate error at full scale is 24.6 uV at tt.
+With Miller on it reads 5 to 7 nV from run to run, which is close to what the
+transient can resolve at its tolerance (reltol 3e-4), so the ratio of 3716 is
+well above 10 but is not a precise number. Taken on the held current (each
+side's gate error times its own gm), the error is 0.71 nA with Miller off and
+1.07 nA with Miller on. S1's common-mode
 charge meets only C3 and the gate's own capacitance once X floats, steps both
 gates by about 1.5 mV, and turns into a differential current through
 gm_p - gm_n. Cancelling that charge is open work.
@@ -101,7 +101,10 @@ make demo
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`).
+`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`). The CI
+run above took 6.9 minutes of wall time on this machine's 8 cores and 49
+minutes of CPU time, against the plan's budget of 55 core-minutes for a run
+with its planted faults, which are not built yet.
 
 The project needs `signoff`, the sign-off command on this machine (see
 `signoff help`), with ngspice 45, xschem and tclsh 8.6 with tcllib, and the
