@@ -7,8 +7,11 @@ kernelhold: design notes
 ==========================
 
 Each note gives a failure met while the first cut was built, its cause and
-its fix. Figures come from schematic runs (``signoff sim``) at the corner
-named.
+its fix. Every figure is from the schematic, run with ``signoff sim`` at the
+corner named (tt where none is named) on the bench of its section: core for
+section 1, phase for section 2, ota for section 3, and the bench named in
+section 4. Figures marked CI come from the CI run of ``signoff run`` on
+2026-12-20.
 
 1. Memory pair and sources
 ==========================
@@ -29,8 +32,8 @@ stays pfet_01v8, its cascode is pfet_01v8_lvt, and the degeneration is
 With 27 kOhm and 0.12 V of overdrive, body effect held gm_eff near
 1/(1.2 R), and the sampling time constant at ss_hot was about 56 ns against
 45 ns. The memory resistor is now 19.4 kOhm with 8 um wide transistors at
-0.07 V of overdrive, so gm_eff is about 35 uS and acquisition takes 326 ns
-at ss_hot (limit 350). The higher gm raises the noise (section 5).
+0.07 V of overdrive, so gm_eff is about 35 uS and acquisition takes 322 ns
+at ss_hot (limit 350, acq bench, CI). The higher gm raises the noise (section 5).
 
 1.3 Bias mirror drift
 ---------------------
@@ -54,7 +57,7 @@ vcm took about 7 us to settle after the supply ramp, and the common mode of
 the held gates drifted with it, by about 1 mV within a hold phase at 4.5 us.
 The attenuation testbench read this drift as injection error. With the
 separate vcm branch of 1.4, vcm is within 0.2 mV of its final value 2.5 us
-after the ramp, and the attenuation testbench measures from 6 us on. The
+after the ramp (a hand run of the atten deck, probing vcm), and the attenuation testbench measures from 6 us on. The
 offset testbench reads at 6 us: read at 4 us after a 1 us ramp, two mismatch
 samples moved by up to 22 nA, and read at 9 us they moved by 0.1 nA.
 
@@ -73,7 +76,7 @@ to t_d + t_e). A longer hold-end delay fixed the margin.
 With t_ho 7.5 ns above t_d + t_e and t_no of 4.6 ns, the previous cell's
 output switch closed 2.8 ns before this cell's own output switch opened, so
 the new input current ran through the cell into the next one at the moment
-the held current is read. The function testbench read errors of 1.5 uA.
+the held current is read. The func testbench read errors of 1.5 uA at tt.
 The order needs t_d + t_e + 2 ns < t_ho < t_d + t_e + t_no. The hold-end
 delay is shorter (L 10 and 5) and t_no longer (L 5), which gives
 t_ho - (t_d + t_e) of 3.8 to 6.2 ns and t_d + t_e + t_no - t_ho of 3.8 to
@@ -168,7 +171,8 @@ wrong model bin (an 18 % current error) or abort on a negative Pclm.
 4.5 Tolerances and simulation time
 ----------------------------------
 
-The lin testbench at tt was run at four settings. With reltol 1e-4, abstol
+The lin deck at tt was run by hand at four settings, on the netlists of
+the first commit. With reltol 1e-4, abstol
 1e-13 and chgtol 1e-17 it took 16 minutes and gave a gain of 1.001287. The
 default tolerances took 1.3 minutes but gave 0.99995, a gain error of 0.13 %
 made by the simulator. reltol 3e-4 alone gave 1.001274 in 2.6 minutes, so
@@ -186,7 +190,7 @@ therefore measures each gate less its own value before the clock edge.
 5. Open
 =======
 
-The noise estimate is 8.4 nA against 5 nA at tt (frozen 4.8, hold 2.0,
-direct 6.6 nA), above the architecture's estimate of 5.5 nA, because the
+The noise estimate is 8.45 nA against 5 nA at tt (noise bench, CI: frozen
+4.8, hold 2.1, direct 6.6 nA), above the architecture's estimate of 5.5 nA, because the
 memory and source transconductances had to rise for acquisition and
 headroom (1.1 and 1.2).

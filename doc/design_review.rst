@@ -43,7 +43,7 @@ The table lists every finding that held for the plan.
      - C1 takes most of the gate capacitance (0.75 pF against 0.15 pF in
        C3). The noise figure is taken on V_G - (1 + Co1/C1) V_X, and its
        parts are printed.
-     - noise at tt, in CI (row still open at 8.4 nA)
+     - noise at tt, in CI (row still open at 8.45 nA, schematic)
    * - DR3
      - Acquisition budgeted as one pole misses the OTA node inside the
        sampling loop, and took 340 to 430 ns at ss_hot.
@@ -56,7 +56,7 @@ The table lists every finding that held for the plan.
      - The common-mode charge of S1 on both gates turns into gain error
        through gm_p - gm_n.
      - serious
-     - The charge is budgeted at 1 fC per gate (0.2 to 0.7 fC measured),
+     - The charge is budgeted at 1 fC per gate (0.2 to 0.7 fC over the four corners, core bench, schematic),
        and degeneration flattens gm against current.
      - lin (gain) at every corner, in CI
    * - DR5
@@ -92,8 +92,8 @@ The table lists every finding that held for the plan.
        adds a held-current error through gm_p - gm_n. The differential
        gate-voltage ratio does not see it.
      - serious
-     - Confirmed by simulation at tt: 1.07 nA with Miller on against
-       0.71 nA with Miller off. The held-current ratio is a row of the
+     - Confirmed at tt by the atten bench in the CI run, on the schematic:
+       1.07 nA with Miller on against 0.71 nA with Miller off. The held-current ratio is a row of the
        project's own. The fix, cancelling S1's common-mode charge, is not
        done yet.
      - atten (ratio_held) at tt, in CI, open in the pending list

@@ -81,14 +81,16 @@ corner were run at the four corners.
 ### 2.1 Injection attenuation
 
 With Miller off the differential gate error at full scale is 24.6 uV at tt.
-With Miller on it reads 5 to 7 nV from run to run, which is close to what the
-transient can resolve at its tolerance (reltol 3e-4), so the ratio of 3716 is
-well above 10 but is not a precise number. Taken on the held current (each
-side's gate error times its own gm), the error is 0.71 nA with Miller off and
-1.07 nA with Miller on. S1's common-mode
-charge meets only C3 and the gate's own capacitance once X floats, steps both
-gates by about 1.5 mV, and turns into a differential current through
-gm_p - gm_n. Cancelling that charge is open work.
+With Miller on it reads 6.6 nV in the CI run, and 5.4 nV in an earlier
+`signoff sim` run of the same netlists that measured 2 us later. Both are
+close to what the transient resolves at its tolerance (reltol 3e-4), so the
+ratio of 3716 is well above 10 but is not a precise number. Taken on the held
+current (each side's gate error times its own gm), the error is 0.71 nA with
+Miller off and 1.07 nA with Miller on. S1's common-mode charge meets only C3
+and the gate's own capacitance once X floats. It steps both gates by about
+1.5 mV (a hand run of the atten deck on the netlists of the first commit) and
+turns into a differential current through gm_p - gm_n. Cancelling that
+charge is open work.
 
 ## 3. Use
 
