@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := kh_core kh_src kh_ota kh_bias kh_phase
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -17,7 +18,7 @@ all: netlist test
 # Schematic netlists
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCKTS)
 
 # xschem exits 0 on some failures, so the netlist itself is checked.
 build/xschem/%.spice: xschem/%.sch
@@ -27,6 +28,12 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is missing or cut"; exit 1; }
 	@grep -q '^\*\*\.ends' $@ || { echo "netlist of $* is cut"; exit 1; }
+
+# Copies with the top .subckt line restored, which every deck includes. signoff
+# drops the copy of each cell that a configuration supplies itself.
+build/sub/%.spice: build/xschem/%.spice
+	@mkdir -p build/sub
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $< > $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs

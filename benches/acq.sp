@@ -3,6 +3,11 @@ kernelhold acq: acquisition of an 8 uA differential step
 * acq.sp  memory current after a -4 to +4 uA step
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include spice/kh_cell.spice
 .include benches/rig.spice
 

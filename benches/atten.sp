@@ -3,6 +3,11 @@ kernelhold atten: injection error with Miller on and off
 * atten.sp  gate error at +-4 uA, Miller on then off
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include spice/kh_cell.spice
 .include benches/rig.spice
 

@@ -7,6 +7,12 @@ kh_core bench: memory cell A with Miller off, loaded by cell B
 * cells. io is the current into B's dp minus that into B's dn, the input is the
 * current into A's dp minus that into A's dn, and the gain is then +1.
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
+
 .options reltol=1e-5 abstol=1e-13 method=gear
 
 * ------------------------------------------------------------------------------
@@ -27,7 +33,7 @@ IREFL  vddl irefl 1u
 
 XBA  vdda 0 irefa vbpa vbpca vnca vcma ibna kh_bias
 XSA  vdda dpa dna vbpa vbpca kh_src
-XA   vdda 0 dpa dna outpa outna xpa xna ypa yna vnca phs_a vdda phh_a kh_core
+XA   vdda 0 dpa dna outpa outna xpa xna ypa yna vnca phs_a vdda phh_a 0 kh_core
 
 * OTA stand-ins: its output holds Y at vcm, its bias input is a diode to vss
 EYAP ypa 0 vcma 0 1
@@ -48,13 +54,13 @@ XDL  ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * B always samples, crossed to A
 XSB  vddl dpb dnb vbpl vbpcl kh_src
-XB   vddl 0 dpb dnb dpb dnb xpb xnb ypl ynl vncl 0 vddl vddl kh_core
+XB   vddl 0 dpb dnb dpb dnb xpb xnb ypl ynl vncl 0 vddl vddl 0 kh_core
 VOP  outpa dnb 0
 VON  outna dpb 0
 
 * D takes the input while A holds
 XSD  vddl dpd dnd vbpl vbpcl kh_src
-XD   vddl 0 dpd dnd dpd dnd xpd xnd ypl ynl vncl 0 vddl vddl kh_core
+XD   vddl 0 dpd dnd dpd dnd xpd xnd ypl ynl vncl 0 vddl vddl 0 kh_core
 
 * ------------------------------------------------------------------------------
 * Clocks
@@ -111,13 +117,13 @@ XIDN dnd phin_d inn dnd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0
 
 * G is a quiet 10 uA diode reference for F's gates and drains
 XSG  vddl dpg dng vbpl vbpcl kh_src
-XG   vddl 0 dpg dng dpg dng xpg xng ypl ynl vncl 0 vddl vddl kh_core
+XG   vddl 0 dpg dng dpg dng xpg xng ypl ynl vncl 0 vddl vddl 0 kh_core
 
 * F holds with its gates forced to G's, so only the two devices set its drain
 * current. The drain step is differential so that it does not move vnc and vcm.
 VSTP step 0 PWL(0 -50m 15.5u -50m 15.51u 50m)
 XSF  vddl dpf dnf vbpl vbpcl kh_src
-XF   vddl 0 dpf dnf tpf tnf xpf xnf ypl ynl vncl vddl vddl 0 kh_core
+XF   vddl 0 dpf dnf tpf tnf xpf xnf ypl ynl vncl vddl vddl 0 0 kh_core
 EGFP xf.gp 0 xg.gp 0 1
 EGFN xf.gn 0 xg.gn 0 1
 BFP  tpfs 0 V = v(xg.gp) + v(step)
@@ -129,7 +135,7 @@ VFN  tnfs tnf 0
 * with the same drain step, so that the S1 well on dp also couples the step
 * into the gate as it does in a Miller-off hold.
 XSE  vddl dpe dne vbpl vbpcl kh_src
-XE   vddl 0 dpe dne tpe tne xpe xne ype ynl vncl phs_e vddl phh_e kh_core
+XE   vddl 0 dpe dne tpe tne xpe xne ype ynl vncl phs_e vddl phh_e 0 kh_core
 VPSE phs_e 0 PULSE(0 {vdd} 15.000u 1n 1n 10u 20u)
 VPHE phh_e 0 PULSE({vdd} 0 15.005u 1n 1n 10u 20u)
 BEP  tpes 0 V = v(xg.gp) + v(step)

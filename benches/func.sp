@@ -3,6 +3,11 @@ kernelhold func: two cells from a supply ramp, pattern passed on
 * func.sp  start-up and pattern through cell A, cell B and the load
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include spice/kh_cell.spice
 .include benches/rig.spice
 

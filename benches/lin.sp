@@ -3,6 +3,11 @@ kernelhold lin: held current against input over 17 levels
 * lin.sp  linearity and gain of cell A into cell B
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include spice/kh_cell.spice
 .include benches/rig.spice
 

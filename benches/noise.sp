@@ -3,6 +3,11 @@ kernelhold noise: held-current noise estimate
 * noise.sp  frozen, hold and direct noise spectra of cell A
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include benches/static.spice
 
 * Co1 is the amplifier-input node's own capacitance (input pair, S3, wiring),
@@ -30,6 +35,7 @@ set supply = "$&level"
 
 alter vphs dc = 0
 alter vphe dc = $supply
+alter vpheb dc = 0
 alter vphh dc = $supply
 
 noise v(frozen) iinp dec 20 1 10g
@@ -55,6 +61,7 @@ alter @iinn[acmag] = 0
 
 alter vphs dc = $supply
 alter vphe dc = 0
+alter vpheb dc = $supply
 alter vphh dc = 0
 
 noise v(xcore.gp, xcore.gn) iinp dec 20 1 10g

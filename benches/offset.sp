@@ -3,6 +3,11 @@ kernelhold offset: held current of cell A at zero input
 * offset.sp  one mismatch sample a run
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include spice/kh_cell.spice
 .include benches/rig.spice
 

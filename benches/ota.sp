@@ -6,6 +6,12 @@ kernelhold ota: Miller amplifier gain, loop margins, noise and supply current
 * Each configuration is its own copy of kh_ota, so that one operating point and
 * one AC sweep serve all of them.
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
+
 .options sparse
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,12 @@ kernelhold phase generator: timing, guards and supply current
 * phase.sp  timing bench of the phase generator
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
+
 * ------------------------------------------------------------------------------
 * Supply and clock
 * ------------------------------------------------------------------------------
@@ -26,7 +32,7 @@ Vx     nx    0  0.55
 * Miller on
 * ------------------------------------------------------------------------------
 
-xdut   vdd_on vss clk vdd phs_b phe phh_b  kh_phase
+xdut   vdd_on vss clk vdd phs_b phe phh_b phe_b  kh_phase
 
 * switch gates
 XS1    nsw phs_b nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -45,7 +51,7 @@ Cw_phh_b  phh_b  0  10f
 * Miller off
 * ------------------------------------------------------------------------------
 
-xoff   vdd vss clk_off 0 phs_b_off phe_off phh_b_off  kh_phase
+xoff   vdd vss clk_off 0 phs_b_off phe_off phh_b_off phe_b_off  kh_phase
 
 * switch gates
 XT1    nsw phs_b_off nsw nsw  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

@@ -3,6 +3,11 @@ kernelhold pm: Miller and CMFB loop margins, hold and sampling
 * pm.sp  double-injection loop gains of cell A's amplifier
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include benches/static.spice
 
 .control
@@ -14,11 +19,13 @@ foreach config 0 1
   if $config = 0
     alter vphs dc = $supply
     alter vphe dc = 0
+    alter vpheb dc = $supply
     alter vphh dc = 0
     set name = hold
   else
     alter vphs dc = 0
     alter vphe dc = $supply
+    alter vpheb dc = 0
     alter vphh dc = $supply
     set name = sample
   end
@@ -45,12 +52,12 @@ foreach config 0 1
   alter @ibxp[acmag] = 0
   alter @ibxn[acmag] = 0
 
-* CMFB loop at the sense inputs
+* CMFB loop at the sense inputs on X
   alter @vbsp[acmag] = 1
   alter @vbsn[acmag] = 1
   ac dec 20 100 10g
-  let tvr = real(-(v(yp) + v(yn)) / (v(senp) + v(senn)))
-  let tvi = imag(-(v(yp) + v(yn)) / (v(senp) + v(senn)))
+  let tvr = real(-(v(xpc) + v(xnc)) / (v(senp) + v(senn)))
+  let tvi = imag(-(v(xpc) + v(xnc)) / (v(senp) + v(senn)))
   wrdata {$name}_cmfb_v.dat tvr tvi
   alter @vbsp[acmag] = 0
   alter @vbsn[acmag] = 0

@@ -3,6 +3,11 @@ kernelhold power: supply power of cell A and its reference
 * power.sp  average power over five periods after 10 us
 * ------------------------------------------------------------------------------
 
+.include build/sub/kh_core.spice
+.include build/sub/kh_src.spice
+.include build/sub/kh_ota.spice
+.include build/sub/kh_bias.spice
+.include build/sub/kh_phase.spice
 .include spice/kh_cell.spice
 .include benches/rig.spice
 

@@ -40,8 +40,8 @@ rsn    sn 0   50meg
 * The switch into A is a previous cell's output switch, on B's clock. The
 * dump switch closes on A's own hold phase, which makes before the switch
 * into A breaks and breaks after it makes, so the 50 MOhm node never floats.
-xsteer vdd 0 clks men steer_s_b steer_e steer_h_b     kh_phase
-xdump  vdd 0 clkd men dump_s_b dump_e dump_h_b        kh_phase
+xsteer vdd 0 clks men steer_s_b steer_e steer_h_b steer_e_b  kh_phase
+xdump  vdd 0 clkd men dump_s_b dump_e dump_h_b dump_e_b     kh_phase
 xswap  ap steer_h_b sp ap sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswan  an steer_h_b sn an sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1

@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=phh_b}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=dp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=M5 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=M5 L=0.35 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=l5 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 180 250 0 0 {name=l6 sig_type=std_logic lab=phs_b}
 C {lab_pin.sym} 220 280 0 1 {name=l7 sig_type=std_logic lab=gp}
@@ -51,32 +51,17 @@ C {lab_pin.sym} 700 280 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 500 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=3 spiceprefix=X}
 C {lab_pin.sym} 700 470 0 1 {name=l22 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 700 530 0 1 {name=l23 sig_type=std_logic lab=yp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 750 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 750 0 0 {name=M9 L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 720 0 1 {name=l24 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 660 750 0 0 {name=l25 sig_type=std_logic lab=phe}
 C {lab_pin.sym} 700 780 0 1 {name=l26 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 700 750 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 0 0 0 {name=Cw_dp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 -30 0 1 {name=l28 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1100 30 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 250 0 0 {name=Cw_gp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 220 0 1 {name=l30 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1100 280 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 500 0 0 {name=Cw_xp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 470 0 1 {name=l32 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1100 530 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 750 0 0 {name=Cw_yp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 720 0 1 {name=l34 sig_type=std_logic lab=yp}
-C {lab_pin.sym} 1100 780 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 1000 0 0 {name=Cw_xpyp m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 970 0 1 {name=l36 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1100 1030 0 1 {name=l37 sig_type=std_logic lab=yp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M8 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l38 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1480 0 0 0 {name=l39 sig_type=std_logic lab=phh_b}
 C {lab_pin.sym} 1520 30 0 1 {name=l40 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1520 0 0 1 {name=l41 sig_type=std_logic lab=dn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=M6 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=M6 L=0.35 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l42 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1480 250 0 0 {name=l43 sig_type=std_logic lab=phs_b}
 C {lab_pin.sym} 1520 280 0 1 {name=l44 sig_type=std_logic lab=gn}
@@ -101,55 +86,43 @@ C {lab_pin.sym} 2000 280 0 1 {name=l58 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 1 {name=l59 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2000 530 0 1 {name=l60 sig_type=std_logic lab=yn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 750 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 750 0 0 {name=M10 L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 720 0 1 {name=l61 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1960 750 0 0 {name=l62 sig_type=std_logic lab=phe}
 C {lab_pin.sym} 2000 780 0 1 {name=l63 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2000 750 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 0 0 0 {name=Cw_dn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 -30 0 1 {name=l65 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 2400 30 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 250 0 0 {name=Cw_gn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 220 0 1 {name=l67 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 2400 280 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 500 0 0 {name=Cw_xn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 470 0 1 {name=l69 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 2400 530 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 750 0 0 {name=Cw_yn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 720 0 1 {name=l71 sig_type=std_logic lab=yn}
-C {lab_pin.sym} 2400 780 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 1000 0 0 {name=Cw_xnyn m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 970 0 1 {name=l73 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 2400 1030 0 1 {name=l74 sig_type=std_logic lab=yn}
 T {----------------------------------------
 p side
 ----------------------------------------} 140 -130 0 0 0.3 0.3 {}
 T {Sout, 20 mV drop at 2 uA, ss_cold} 270 -20 0 0 0.25 0.25 {}
-T {S1, smallest lvt, under 1 fC} 270 230 0 0 0.25 0.25 {}
+T {S1, four fingers for the Miller ratio} 270 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 270 480 0 0 0.25 0.25 {}
 T {T1, 0.07 V overdrive, gm 160 uS} 270 730 0 0 0.25 0.25 {}
 T {19.4 kOhm, gm_eff 35 uS} 260 980 0 0 0.25 0.25 {}
 T {C1, 15 units of 53 fF} 740 230 0 0 0.25 0.25 {}
 T {C3, 3 units of 53 fF} 740 480 0 0 0.25 0.25 {}
-T {S3, smallest, 0.2 V drive at ss_cold} 750 730 0 0 0.25 0.25 {}
-T {wire estimate} 1140 -20 0 0 0.25 0.25 {}
-T {wire estimate} 1140 230 0 0 0.25 0.25 {}
-T {wire estimate} 1140 480 0 0 0.25 0.25 {}
-T {wire estimate} 1140 730 0 0 0.25 0.25 {}
-T {wire estimate, X to Y} 1140 980 0 0 0.25 0.25 {}
+T {S3, two fingers, 0.2 V drive at ss_cold} 750 730 0 0 0.25 0.25 {}
 T {----------------------------------------
 n side
 ----------------------------------------} 1440 -130 0 0 0.3 0.3 {}
 T {Sout, 20 mV drop at 2 uA, ss_cold} 1570 -20 0 0 0.25 0.25 {}
-T {S2, smallest lvt, under 1 fC} 1570 230 0 0 0.25 0.25 {}
+T {S2, four fingers for the Miller ratio} 1570 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 1570 480 0 0 0.25 0.25 {}
 T {T2, 0.07 V overdrive, gm 160 uS} 1570 730 0 0 0.25 0.25 {}
 T {19.4 kOhm, gm_eff 35 uS} 1560 980 0 0 0.25 0.25 {}
 T {C2, 15 units of 53 fF} 2040 230 0 0 0.25 0.25 {}
 T {C4, 3 units of 53 fF} 2040 480 0 0 0.25 0.25 {}
-T {S4, smallest, 0.2 V drive at ss_cold} 2050 730 0 0 0.25 0.25 {}
-T {wire estimate} 2440 -20 0 0 0.25 0.25 {}
-T {wire estimate} 2440 230 0 0 0.25 0.25 {}
-T {wire estimate} 2440 480 0 0 0.25 0.25 {}
-T {wire estimate} 2440 730 0 0 0.25 0.25 {}
-T {wire estimate, X to Y} 2440 980 0 0 0.25 0.25 {}
+T {S4, two fingers, 0.2 V drive at ss_cold} 2050 730 0 0 0.25 0.25 {}
+C {ipin.sym} -300 560 0 0 {name=p15 lab=phe_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1000 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 970 0 1 {name=l65 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 700 1030 0 1 {name=l66 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 660 1000 0 0 {name=l67 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 700 1000 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {S3 dummy, one finger, takes back its charge} 750 990 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1000 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 1 {name=l69 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2000 1030 0 1 {name=l70 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1960 1000 0 0 {name=l71 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 2000 1000 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {S4 dummy, one finger, takes back its charge} 2050 990 0 0 0.25 0.25 {}

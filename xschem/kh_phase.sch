@@ -313,3 +313,16 @@ C {lab_pin.sym} 320 2090 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2060 0 0 {name=l191 sig_type=std_logic lab=hold3}
 C {lab_pin.sym} 320 2060 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {edge under 2 ns into the switches} 470 2050 0 0 0.2 0.2 {}
+C {opin.sym} 40 -420 0 0 {name=p8 lab=phe_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 560 0 0 {name=MP21 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 530 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 590 0 1 {name=l194 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 3680 560 0 0 {name=l195 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 3720 560 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {phe_b, complement of phe for the S3 dummies} 3770 550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 700 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 670 0 1 {name=l197 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 3720 730 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3680 700 0 0 {name=l199 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 3720 700 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {phe_b, low while men is low} 3770 690 0 0 0.25 0.25 {}
