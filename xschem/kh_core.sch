@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 720 0 1 {name=l13 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 180 750 0 0 {name=l14 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 220 780 0 1 {name=l15 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 220 750 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 220 1000 0 0 {name=R1 W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 1000 0 0 {name=R1 W=0.35 L=21.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 970 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 220 1030 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 1000 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1520 720 0 1 {name=l50 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1480 750 0 0 {name=l51 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1520 780 0 1 {name=l52 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1520 750 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1520 1000 0 0 {name=R2 W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1520 1000 0 0 {name=R2 W=0.35 L=21.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1520 970 0 0 {name=l54 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1520 1030 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 1000 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -98,7 +98,7 @@ T {Sout, 20 mV drop at 2 uA, ss_cold} 270 -20 0 0 0.25 0.25 {}
 T {S1, four fingers for the Miller ratio} 270 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 270 480 0 0 0.25 0.25 {}
 T {T1, 0.07 V overdrive, gm 160 uS} 270 730 0 0 0.25 0.25 {}
-T {19.4 kOhm, gm_eff 35 uS} 260 980 0 0 0.25 0.25 {}
+T {22 kOhm, the headroom budget at ss_cold} 260 980 0 0 0.25 0.25 {}
 T {C1, 15 units of 53 fF} 740 230 0 0 0.25 0.25 {}
 T {C3, 3 units of 53 fF} 740 480 0 0 0.25 0.25 {}
 T {S3, two fingers, 0.2 V drive at ss_cold} 750 730 0 0 0.25 0.25 {}
@@ -109,7 +109,7 @@ T {Sout, 20 mV drop at 2 uA, ss_cold} 1570 -20 0 0 0.25 0.25 {}
 T {S2, four fingers for the Miller ratio} 1570 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 1570 480 0 0 0.25 0.25 {}
 T {T2, 0.07 V overdrive, gm 160 uS} 1570 730 0 0 0.25 0.25 {}
-T {19.4 kOhm, gm_eff 35 uS} 1560 980 0 0 0.25 0.25 {}
+T {22 kOhm, the headroom budget at ss_cold} 1560 980 0 0 0.25 0.25 {}
 T {C2, 15 units of 53 fF} 2040 230 0 0 0.25 0.25 {}
 T {C4, 3 units of 53 fF} 2040 480 0 0 0.25 0.25 {}
 T {S4, two fingers, 0.2 V drive at ss_cold} 2050 730 0 0 0.25 0.25 {}
