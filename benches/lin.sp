@@ -23,27 +23,31 @@ vsig   sig 0 pwl(0 0  3.75u 0  3.755u 0  4.75u 0  4.755u -4  5.75u -4  5.755u 4 
 + 17.75u -1.5  17.755u 1.5  18.75u 1.5  18.755u -0.5  19.75u -0.5  19.755u 0.5)
 
 .options method=gear reltol=3e-4
-.save v(vdd) v(xa.phh_b) i(vmp) i(vmn)
+.save v(vdd) v(xa.phh_b) v(xb.phe) i(vmp) i(vmn)
 
 .control
-tran 0.5n 21.2u 0 5n
+tran 0.5n 21.05u 0 5n
 
 * Negative values are bracketed because compose reads "0 -4" as one difference.
 compose levels values 0 (-4) 4 (-2) 2 (-3) 3 (-1) 1 (-3.5) 3.5 (-2.5) 2.5 (-1.5) 1.5 (-0.5) 0.5
 meas tran supply find v(vdd) at=21u > /dev/null
-let threshold = 0.2 * supply
+let threshold = 0.9 * supply
 
 * ------------------------------------------------------------------------------
-* Readings 2 ns before A's output switch opens
+* Readings 1 ns before B's early switch opens
 * ------------------------------------------------------------------------------
+
+* B is still diode-connected and settled on A's current there. Once B's S1
+* has opened, the joined drain node floats and the reading would hold part
+* of B's own injection.
 
 echo "# kernelhold table lin" > lin.dat
 echo "# columns level in_na out_na t_ns gate_v vdd_v" >> lin.dat
 let k = 0
 while k < 17
-  let rising = (5 + k) * 1u
-  meas tran opens when v(xa.phh_b)=$&threshold rise=1 td=$&rising > /dev/null
-  let reading = opens - 2n
+  let falling = (5 + k) * 1u - 100n
+  meas tran opens when v(xb.phe)=$&threshold fall=1 td=$&falling > /dev/null
+  let reading = opens - 1n
   meas tran ip find i(vmp) at=$&reading > /dev/null
   meas tran in find i(vmn) at=$&reading > /dev/null
   meas tran gate find v(xa.phh_b) at=$&reading > /dev/null

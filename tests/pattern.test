@@ -32,3 +32,42 @@ test pattern-truncated {a table with no end line fails} -body {
 test pattern-empty {no reading fails} -body {
     pattern::worst {} $funcColumns
 } -returnCodes error -match glob -result {*no reading}
+
+# ------------------------------------------------------------------------------
+# Power-up time
+# ------------------------------------------------------------------------------
+
+set powerColumns {level in_na out_na t_ns ramp_ns}
+
+proc powerUp {name} {
+    set rows [table::read [file join $::cases $name] power $::powerColumns]
+    return [format %.3f [pattern::settled $rows $::powerColumns 8.0]]
+}
+
+# The +4 uA reading at 13.002 us is 9 nA from its settled 4001 nA, and every
+# later one is 7 nA or closer, so the cell is up from 14.002 us, 4.002 us
+# after the ramp. A band twice as wide or half as wide gives 3.002 or 6.002.
+test power-settled {power-up time after the last miss} -body {
+    powerUp power_early.dat
+} -result 4.002
+
+test power-reversed {readings listed latest first} -body {
+    powerUp power_reversed.dat
+} -result 4.002
+
+# A 13 nA excursion at 14.002 us, after readings that were in the band.
+test power-late-miss {a late miss moves the power-up time} -body {
+    powerUp power_late.dat
+} -result 5.002
+
+test power-unsettled {a record that ends unsettled fails} -body {
+    powerUp power_unsettled.dat
+} -returnCodes error -match glob -result {*do not settle within the record}
+
+test power-truncated {a table with no end line fails} -body {
+    powerUp power_truncated.dat
+} -returnCodes error -match glob -result {*truncated*}
+
+test power-ramps {readings with different ramp ends fail} -body {
+    powerUp power_ramps.dat
+} -returnCodes error -match glob -result {*different ramp ends}

@@ -45,7 +45,7 @@ C {sky130_fd_pr/res_high_po.sym} 220 1000 0 0 {name=R1 W=0.35 L=21.15 model=res_
 C {lab_pin.sym} 220 970 0 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 220 1030 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 1000 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=12 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 1 {name=l20 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 700 280 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 500 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=3 spiceprefix=X}
@@ -80,7 +80,7 @@ C {sky130_fd_pr/res_high_po.sym} 1520 1000 0 0 {name=R2 W=0.35 L=21.15 model=res
 C {lab_pin.sym} 1520 970 0 0 {name=l54 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1520 1030 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 1000 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=12 spiceprefix=X}
 C {lab_pin.sym} 2000 220 0 1 {name=l57 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2000 280 0 1 {name=l58 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=3 spiceprefix=X}
@@ -99,7 +99,7 @@ T {S1, four fingers for the Miller ratio} 270 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 270 480 0 0 0.25 0.25 {}
 T {T1, 0.07 V overdrive, gm 160 uS} 270 730 0 0 0.25 0.25 {}
 T {22 kOhm, the headroom budget at ss_cold} 260 980 0 0 0.25 0.25 {}
-T {C1, 15 units of 53 fF} 740 230 0 0 0.25 0.25 {}
+T {C1, 12 units of 53 fF, tau for acq at ss_hot} 740 230 0 0 0.25 0.25 {}
 T {C3, 3 units of 53 fF} 740 480 0 0 0.25 0.25 {}
 T {S3, two fingers, 0.2 V drive at ss_cold} 750 730 0 0 0.25 0.25 {}
 T {----------------------------------------
@@ -110,7 +110,7 @@ T {S2, four fingers for the Miller ratio} 1570 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 1570 480 0 0 0.25 0.25 {}
 T {T2, 0.07 V overdrive, gm 160 uS} 1570 730 0 0 0.25 0.25 {}
 T {22 kOhm, the headroom budget at ss_cold} 1560 980 0 0 0.25 0.25 {}
-T {C2, 15 units of 53 fF} 2040 230 0 0 0.25 0.25 {}
+T {C2, 12 units of 53 fF, tau for acq at ss_hot} 2040 230 0 0 0.25 0.25 {}
 T {C4, 3 units of 53 fF} 2040 480 0 0 0.25 0.25 {}
 T {S4, two fingers, 0.2 V drive at ss_cold} 2050 730 0 0 0.25 0.25 {}
 C {ipin.sym} -300 560 0 0 {name=p15 lab=phe_b}
