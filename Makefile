@@ -52,3 +52,25 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/kh_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kh_core.tcl
+	@test -s build/layout/kh_core.gds || { echo "kh_core.gds was not written"; exit 1; }
+
+# Picture for the datasheet, about 480 pixels wide.
+layout-png: layout
+	@mkdir -p doc
+	@rm -f doc/kh_core_layout.png
+	klayout -zz -rd gds=build/layout/kh_core.gds -rd png=doc/kh_core_layout.png \
+	    -rd width=480 -r layout/kh_core_png.py
+	@test -s doc/kh_core_layout.png || { echo "kh_core_layout.png was not written"; exit 1; }
