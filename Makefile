@@ -67,10 +67,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kh_core.tcl
 	@test -s build/layout/kh_core.gds || { echo "kh_core.gds was not written"; exit 1; }
 
-# Picture for the datasheet, about 480 pixels wide.
+# Picture for the datasheet, 480 pixels wide. Needs xvfb and netpbm.
 layout-png: layout
 	@mkdir -p doc
-	@rm -f doc/kh_core_layout.png
-	klayout -zz -rd gds=build/layout/kh_core.gds -rd png=doc/kh_core_layout.png \
-	    -rd width=480 -r layout/kh_core_png.py
+	@rm -f build/layout/kh_core.pnm doc/kh_core_layout.png
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/kh_core_png.tcl
+	pamscale -width 480 build/layout/kh_core.pnm | pnmtopng -compression 9 > doc/kh_core_layout.png
 	@test -s doc/kh_core_layout.png || { echo "kh_core_layout.png was not written"; exit 1; }

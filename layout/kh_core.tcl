@@ -6,16 +6,16 @@
 # Parameters
 # ------------------------------------------------------------------------------
 
-set resistor_length   18.5    ;# R1 and R2 each
-set resistor_split    0       ;# 1: R1 and R2 as two interleaved strips in series
-set c1_units          15
+set resistor_length   20.18   ;# R1 and R2 each, both halves
+set resistor_split    1       ;# 1: R1 and R2 as two interleaved strips in series
+set c1_units          12
 set s1_fingers        4
 set s1_finger_width   0.42
 set output_gds        build/layout/kh_core.gds
 
-# Splitting a resistor adds a second head resistance (about 1 kOhm, 5 %) and
-# cost 11 ns of acquisition at ss_hot on the extracted core, so R1 and R2 are
-# single strips side by side between the dummies unless resistor_split is set.
+# Each source resistor is two strips in series, interleaved between the end
+# dummies. The schematic carries both halves, because the second head
+# resistance (about 1 kOhm) would otherwise make the drawn resistor 5 % high.
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)

@@ -41,9 +41,9 @@ C {lab_pin.sym} 220 720 0 1 {name=l13 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 180 750 0 0 {name=l14 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 220 780 0 1 {name=l15 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 220 750 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 220 1000 0 0 {name=R1 W=0.35 L=21.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 1000 0 0 {name=R1 W=0.35 L=10.09 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 970 0 0 {name=l17 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 220 1030 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1030 0 0 {name=l18 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 200 1000 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=12 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 1 {name=l20 sig_type=std_logic lab=gp}
@@ -76,9 +76,9 @@ C {lab_pin.sym} 1520 720 0 1 {name=l50 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1480 750 0 0 {name=l51 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1520 780 0 1 {name=l52 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1520 750 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1520 1000 0 0 {name=R2 W=0.35 L=21.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1520 1000 0 0 {name=R2 W=0.35 L=10.09 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1520 970 0 0 {name=l54 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1520 1030 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1030 0 0 {name=l55 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 1500 1000 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=12 spiceprefix=X}
 C {lab_pin.sym} 2000 220 0 1 {name=l57 sig_type=std_logic lab=gn}
@@ -98,7 +98,7 @@ T {Sout, 20 mV drop at 2 uA, ss_cold} 270 -20 0 0 0.25 0.25 {}
 T {S1, four fingers for the Miller ratio} 270 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 270 480 0 0 0.25 0.25 {}
 T {T1, 0.07 V overdrive, gm 160 uS} 270 730 0 0 0.25 0.25 {}
-T {22 kOhm, the headroom budget at ss_cold} 260 980 0 0 0.25 0.25 {}
+T {half of 22 kOhm, split to interleave} 260 980 0 0 0.25 0.25 {}
 T {C1, 12 units of 53 fF, tau for acq at ss_hot} 740 230 0 0 0.25 0.25 {}
 T {C3, 3 units of 53 fF} 740 480 0 0 0.25 0.25 {}
 T {S3, two fingers, 0.2 V drive at ss_cold} 750 730 0 0 0.25 0.25 {}
@@ -109,7 +109,7 @@ T {Sout, 20 mV drop at 2 uA, ss_cold} 1570 -20 0 0 0.25 0.25 {}
 T {S2, four fingers for the Miller ratio} 1570 230 0 0 0.25 0.25 {}
 T {cascode, wide for low Vdsat} 1570 480 0 0 0.25 0.25 {}
 T {T2, 0.07 V overdrive, gm 160 uS} 1570 730 0 0 0.25 0.25 {}
-T {22 kOhm, the headroom budget at ss_cold} 1560 980 0 0 0.25 0.25 {}
+T {half of 22 kOhm, split to interleave} 1560 980 0 0 0.25 0.25 {}
 T {C2, 12 units of 53 fF, tau for acq at ss_hot} 2040 230 0 0 0.25 0.25 {}
 T {C4, 3 units of 53 fF} 2040 480 0 0 0.25 0.25 {}
 T {S4, two fingers, 0.2 V drive at ss_cold} 2050 730 0 0 0.25 0.25 {}
@@ -126,3 +126,13 @@ C {lab_pin.sym} 2000 1030 0 1 {name=l70 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1960 1000 0 0 {name=l71 sig_type=std_logic lab=phe_b}
 C {lab_pin.sym} 2000 1000 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {S4 dummy, one finger, takes back its charge} 2050 990 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 220 1250 0 0 {name=R3 W=0.35 L=10.09 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 1220 0 0 {name=l73 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 220 1280 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1250 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {second half, 22 kOhm in all for the headroom at ss_cold} 260 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 1250 0 0 {name=R4 W=0.35 L=10.09 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1520 1220 0 0 {name=l76 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 1520 1280 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 1250 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {second half, 22 kOhm in all for the headroom at ss_cold} 1560 1230 0 0 0.25 0.25 {}
