@@ -43,11 +43,11 @@ test:
 	tclsh tests/all.tcl
 
 # Two cells sampling and holding at tt: input against held current.
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/kernelhold.toml lin --corner tt
 	tclsh tcl/demo.tcl build/signoff/kernelhold.sim.lin/spec/lin/tt/lin.dat
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
