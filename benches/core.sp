@@ -131,6 +131,17 @@ BFN  tnfs 0 V = v(xg.gn) - v(step)
 VFP  tpfs tpf 0
 VFN  tnfs tnf 0
 
+* F's two halves alone on the same drain step: a source, and a memory branch
+* with its output switch shorted.
+XSFS vddl dpfs dnfs vbpl vbpcl kh_src
+VFSP tpfs dpfs 0
+VFSN tnfs dnfs 0
+XFM  vddl 0 tpfm tnfm tpfm tnfm xpfm xnfm ypl ynl vncl vddl vddl 0 0 kh_core
+EGMP xfm.gp 0 xg.gp 0 1
+EGMN xfm.gn 0 xg.gn 0 1
+VFMP tpfs tpfm 0
+VFMN tnfs tnfm 0
+
 * E samples its own 10 uA until 15 us and then holds its gates on C1 and C3,
 * with the same drain step, so that the S1 well on dp also couples the step
 * into the gate as it does in a Miller-off hold.
@@ -154,11 +165,13 @@ EYEP ype 0 vcml 0 1
 
 .save v(dpa) v(dna) v(xa.gp) v(xa.gn) v(xa.mp) v(xa.sp) v(xsa.ap) v(xsa.bp)
 .save v(vdda) v(vbpa) v(vbpca) v(vnca) v(vcma) v(ibna) v(dpb) v(dnb) v(xe.gp)
-.save i(vdda) i(vop) i(von) i(vfp) i(vep) i(viba)
+.save i(vdda) i(vop) i(von) i(vfp) i(vfn) i(vep) i(ven) i(viba) v(xba.ns)
+.save i(vfsp) i(vfsn) i(vfmp) i(vfmn)
 .save @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xa.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xsa.xm1.msky130_fd_pr__pfet_01v8[vdsat] @m.xsa.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xsa.xm2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xba.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 tran 1n 24.6u
@@ -275,6 +288,9 @@ echo "v_casc_s = $&v_bp"
 echo "v_dp_s = $&v_dp"
 echo "v_mid_s = $&v_mp"
 echo "v_res_s = $&v_sp"
+meas tran v_sup find v(vdda) at=16.004u > /dev/null
+let v_res = (v_sp + v_sup - v_ap) * 1e3
+echo "v_resistors_mv = $&v_res"
 echo "v_dp_h = $&v_dph"
 echo "v_mid_h = $&v_mph"
 meas tran a1 find mpm at=16.004u > /dev/null
@@ -303,13 +319,28 @@ echo "margin_ncasc_h_mv = $&b3"
 echo "margin_mem_h_mv = $&b4"
 
 * --- drain resistance in hold, 0.1 V apart ----------------------------------------
-meas tran if1 find i(vfp) at=15.45u > /dev/null
-meas tran if2 find i(vfp) at=15.95u > /dev/null
-meas tran ie1 find i(vep) at=15.45u > /dev/null
-meas tran ie2 find i(vep) at=15.95u > /dev/null
-let rout = 0.1 / abs(if2 - if1) * 1e-6
-let rout_eff = 0.1 / abs(ie2 - ie1) * 1e-6
+* Each side's step is 0.1 V, in opposite directions, so the difference of the
+* two sides' currents moves by 0.2 V / R. Taking the difference also removes the
+* slow drift of the load-side bias, which six sources load.
+let fdif = i(vfp) - i(vfn)
+let edif = i(vep) - i(ven)
+let sdif = i(vfsp) - i(vfsn)
+let mdif = i(vfmp) - i(vfmn)
+meas tran f1 find fdif at=15.45u > /dev/null
+meas tran f2 find fdif at=15.95u > /dev/null
+meas tran e1 find edif at=15.45u > /dev/null
+meas tran e2 find edif at=15.95u > /dev/null
+meas tran s1 find sdif at=15.45u > /dev/null
+meas tran s2 find sdif at=15.95u > /dev/null
+meas tran m1 find mdif at=15.45u > /dev/null
+meas tran m2 find mdif at=15.95u > /dev/null
+let rout = 0.2 / abs(f2 - f1) * 1e-6
+let rout_eff = 0.2 / abs(e2 - e1) * 1e-6
+let rout_src = 0.2 / abs(s2 - s1) * 1e-6
+let rout_mem = 0.2 / abs(m2 - m1) * 1e-6
 echo "rout_mohm = $&rout"
+echo "rout_src_mohm = $&rout_src"
+echo "rout_mem_mohm = $&rout_mem"
 echo "rout_eff_mohm = $&rout_eff"
 
 * --- bias and supply ---------------------------------------------------------------
@@ -321,6 +352,9 @@ meas tran vbpc find v(vbpca) at=18.506u > /dev/null
 meas tran vnc find v(vnca) at=18.506u > /dev/null
 meas tran vcm find v(vcma) at=18.506u > /dev/null
 meas tran vibn find v(ibna) at=18.506u > /dev/null
+let msink = v(vbpa) - v(xba.ns) - @m.xba.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran msink find msink at=18.506u > /dev/null
+let msink_mv = msink * 1e3
 let idd_ua = -idd * 1e6
 let isrc_ua = abs(isrc) * 1e6
 let ibn_ua = iibn * 1e6
@@ -332,5 +366,6 @@ echo "v_bpc = $&vbpc"
 echo "v_nc = $&vnc"
 echo "v_cm = $&vcm"
 echo "v_ibn = $&vibn"
+echo "margin_sink_mv = $&msink_mv"
 .endc
 .end
