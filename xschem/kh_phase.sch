@@ -48,12 +48,12 @@ C {lab_pin.sym} 320 30 0 1 {name=l18 sig_type=std_logic lab=ckd1}
 C {lab_pin.sym} 280 0 0 0 {name=l19 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {L 1, quick reset, low leakage} 470 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 140 0 0 {name=MN3 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 140 0 0 {name=MN3 L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 110 0 1 {name=l21 sig_type=std_logic lab=ckd1}
 C {lab_pin.sym} 320 170 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 140 0 0 {name=l23 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 320 140 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {L 10 sets the Sout opening delay} 470 130 0 0 0.2 0.2 {}
+T {L 12 sets the Sout opening delay} 470 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 0 0 0 {name=MP4 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 30 0 1 {name=l26 sig_type=std_logic lab=ckd2}
@@ -167,30 +167,30 @@ C {lab_pin.sym} 2000 730 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1960 700 0 0 {name=l95 sig_type=std_logic lab=samp1}
 C {lab_pin.sym} 2000 700 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {L 2 sets t_d} 2150 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 560 0 0 {name=MP11a L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 560 0 0 {name=MP11a L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 530 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2560 590 0 1 {name=l98 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 2560 590 0 1 {name=l98 sig_type=std_logic lab=early}
 C {lab_pin.sym} 2520 560 0 0 {name=l99 sig_type=std_logic lab=samp2}
 C {lab_pin.sym} 2560 560 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {W 1 drives phe, L 0.25 against leakage} 2710 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 560 0 0 {name=MP11b L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 0.84 for a sharp early edge} 2710 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 560 0 0 {name=MP11b L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 530 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3120 590 0 1 {name=l102 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 3120 590 0 1 {name=l102 sig_type=std_logic lab=early}
 C {lab_pin.sym} 3080 560 0 0 {name=l103 sig_type=std_logic lab=men}
 C {lab_pin.sym} 3120 560 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {W 1 drives phe, L 0.25 against leakage} 3270 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 700 0 0 {name=MN11a L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2560 670 0 1 {name=l105 sig_type=std_logic lab=phe}
-C {lab_pin.sym} 2560 730 0 1 {name=l106 sig_type=std_logic lab=phe_stack}
+T {W 0.84 for a sharp early edge} 3270 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 700 0 0 {name=MN11a L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 670 0 1 {name=l105 sig_type=std_logic lab=early}
+C {lab_pin.sym} 2560 730 0 1 {name=l106 sig_type=std_logic lab=early_stack}
 C {lab_pin.sym} 2520 700 0 0 {name=l107 sig_type=std_logic lab=samp2}
 C {lab_pin.sym} 2560 700 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {W 1 drives phe} 2710 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 700 0 0 {name=MN11b L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 670 0 1 {name=l109 sig_type=std_logic lab=phe_stack}
+T {W 0.84 for the series pair} 2710 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 700 0 0 {name=MN11b L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 670 0 1 {name=l109 sig_type=std_logic lab=early_stack}
 C {lab_pin.sym} 3120 730 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 700 0 0 {name=l111 sig_type=std_logic lab=men}
 C {lab_pin.sym} 3120 700 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {W 1 drives phe} 3270 690 0 0 0.2 0.2 {}
+T {W 0.84 for the series pair} 3270 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 960 0 0 {name=MP12 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 990 0 1 {name=l114 sig_type=std_logic lab=samp3}
@@ -265,12 +265,12 @@ C {lab_pin.sym} 880 1690 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1660 0 0 {name=l159 sig_type=std_logic lab=phs_b}
 C {lab_pin.sym} 880 1660 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {W 0.84 for the series pair} 1030 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1520 0 0 {name=MP17 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1520 0 0 {name=MP17 L=7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 1490 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 1550 0 1 {name=l162 sig_type=std_logic lab=hold1}
 C {lab_pin.sym} 1400 1520 0 0 {name=l163 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 1440 1520 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {L 5 sets t_no} 1590 1510 0 0 0.2 0.2 {}
+T {L 7 sets t_no} 1590 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1660 0 0 {name=MN17 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 1630 0 1 {name=l165 sig_type=std_logic lab=hold1}
 C {lab_pin.sym} 1440 1690 0 1 {name=l166 sig_type=std_logic lab=vss}
@@ -314,15 +314,80 @@ C {lab_pin.sym} 280 2060 0 0 {name=l191 sig_type=std_logic lab=hold3}
 C {lab_pin.sym} 320 2060 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {edge under 2 ns into the switches} 470 2050 0 0 0.2 0.2 {}
 C {opin.sym} 40 -420 0 0 {name=p8 lab=phe_b}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 560 0 0 {name=MP21 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 530 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3720 590 0 1 {name=l194 sig_type=std_logic lab=phe_b}
-C {lab_pin.sym} 3680 560 0 0 {name=l195 sig_type=std_logic lab=phe}
-C {lab_pin.sym} 3720 560 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {phe_b, complement of phe for the S3 dummies} 3770 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 700 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 670 0 1 {name=l197 sig_type=std_logic lab=phe_b}
-C {lab_pin.sym} 3720 730 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3680 700 0 0 {name=l199 sig_type=std_logic lab=phe}
-C {lab_pin.sym} 3720 700 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {phe_b, low while men is low} 3770 690 0 0 0.25 0.25 {}
+T {Early switch drivers} 300 2250 0 0 0.4 0.4 {}
+L 4 240 2290 3240 2290 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2440 0 0 {name=MP21 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2410 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 2470 0 1 {name=l202 sig_type=std_logic lab=early_b}
+C {lab_pin.sym} 280 2440 0 0 {name=l203 sig_type=std_logic lab=early}
+C {lab_pin.sym} 320 2440 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {W 1, its delay copied by the TG} 470 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2580 0 0 {name=MN21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2550 0 1 {name=l205 sig_type=std_logic lab=early_b}
+C {lab_pin.sym} 320 2610 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2580 0 0 {name=l207 sig_type=std_logic lab=early}
+C {lab_pin.sym} 320 2580 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {minimum logic} 470 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 2440 0 0 {name=MP22 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 2410 0 1 {name=l209 sig_type=std_logic lab=early}
+C {lab_pin.sym} 880 2470 0 1 {name=l210 sig_type=std_logic lab=early_tg}
+C {lab_pin.sym} 840 2440 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 2440 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {W 0.84 matches the MP21 delay} 1030 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 2580 0 0 {name=MN22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 2550 0 1 {name=l213 sig_type=std_logic lab=early}
+C {lab_pin.sym} 880 2610 0 1 {name=l214 sig_type=std_logic lab=early_tg}
+C {lab_pin.sym} 840 2580 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 2580 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {minimum, TG with MP22} 1030 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 2440 0 0 {name=MP23 L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 2410 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 2470 0 1 {name=l218 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 1400 2440 0 0 {name=l219 sig_type=std_logic lab=early_b}
+C {lab_pin.sym} 1440 2440 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {W 2.5 balances rise and fall} 1590 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 2580 0 0 {name=MN23 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 2550 0 1 {name=l221 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 1440 2610 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 2580 0 0 {name=l223 sig_type=std_logic lab=early_b}
+C {lab_pin.sym} 1440 2580 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {edge under 0.3 ns into S3/S4} 1590 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 2440 0 0 {name=MP24 L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2000 2410 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 2470 0 1 {name=l226 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 1960 2440 0 0 {name=l227 sig_type=std_logic lab=early_tg}
+C {lab_pin.sym} 2000 2440 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {equal to MP23} 2150 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 2580 0 0 {name=MN24 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2000 2550 0 1 {name=l229 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 2000 2610 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1960 2580 0 0 {name=l231 sig_type=std_logic lab=early_tg}
+C {lab_pin.sym} 2000 2580 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {equal to MN23} 2150 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 2440 0 0 {name=MP25 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 2410 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2560 2470 0 1 {name=l234 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 2520 2440 0 0 {name=l235 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 2560 2440 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {weak, pulls the edges together} 2710 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 2580 0 0 {name=MN25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2560 2550 0 1 {name=l237 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 2560 2610 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 2580 0 0 {name=l239 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 2560 2580 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {weak, pulls the edges together} 2710 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 2440 0 0 {name=MP26 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 2410 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 2470 0 1 {name=l242 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 3080 2440 0 0 {name=l243 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 3120 2440 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {weak, pulls the edges together} 3270 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 2580 0 0 {name=MN26 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 2550 0 1 {name=l245 sig_type=std_logic lab=phe}
+C {lab_pin.sym} 3120 2610 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3080 2580 0 0 {name=l247 sig_type=std_logic lab=phe_b}
+C {lab_pin.sym} 3120 2580 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {weak, pulls the edges together} 3270 2570 0 0 0.2 0.2 {}
+T {phe and phe_b are split from early through an inverter and a TG of equal delay
+into equal drivers. The weak cross-coupled pair holds back the leading output
+until the other one moves.} 300 2700 0 0 0.25 0.25 {}
