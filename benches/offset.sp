@@ -16,14 +16,16 @@ vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 vsig    sig 0 dc 0
 
 .options method=gear
-.save v(vdd) v(xa.phh_b) i(vmp) i(vmn)
+.save v(vdd) v(xb.phe) i(vmp) i(vmn)
 
 .control
-tran 1n 6.2u 0 5n
+tran 1n 6.05u 0 5n
 meas tran supply find v(vdd) at=6u > /dev/null
-let threshold = 0.2 * supply
-meas tran opens when v(xa.phh_b)=$&threshold rise=1 td=6u > /dev/null
-let reading = opens - 2n
+let threshold = 0.9 * supply
+
+* read 1 ns before B's S3 opens, while B is still diode-connected
+meas tran opens when v(xb.phe)=$&threshold fall=1 td=5.9u > /dev/null
+let reading = opens - 1n
 meas tran ip find i(vmp) at=$&reading > /dev/null
 meas tran in find i(vmn) at=$&reading > /dev/null
 let ioff_na = (in - ip) * 1e9
