@@ -162,14 +162,14 @@ C {lab_pin.sym} 60 890 0 1 {name=l87 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 20 860 0 0 {name=l88 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 60 860 0 1 {name=l89 sig_type=std_logic lab=vdd}
 T {CMFB load, two fingers of MD} 130 840 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 860 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 860 0 0 {name=CC1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 830 0 1 {name=l90 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 460 890 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {0.5 pF, hold loop margin} 550 840 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 860 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {1 pF, hold margin and a lower noise shelf} 550 840 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 860 0 0 {name=CC2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 830 0 1 {name=l92 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 880 890 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {0.5 pF, hold loop margin} 970 840 0 0 0.20 0.20 {}
+T {1 pF, hold margin and a lower noise shelf} 970 840 0 0 0.20 0.20 {}
 T {------------------------------
 Common-mode feedback} 0 1150 0 0 0.35 0.35 {}
 T {MK1 and MK2 are the only loads, so the CMFB sets the branch current. senp and senn
