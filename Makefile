@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff clean
+.PHONY: all netlist test demo signoff crossings mismatch clean
 
 all: netlist test
 
@@ -49,6 +49,16 @@ demo: netlist layout
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Longer runs outside CI, whose figures the design notes record: lin, func and
+# phase at the crossed corners, and lin and atten over five mismatch samples.
+JOBS ?= $(shell nproc)
+
+crossings: netlist layout
+	signoff sim signoff/extra/crossings.toml lin func phase -j $(JOBS)
+
+mismatch: netlist layout
+	signoff sim signoff/extra/mismatch.toml lin atten -j $(JOBS)
 
 clean:
 	rm -rf build

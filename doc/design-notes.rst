@@ -6,12 +6,12 @@
 kernelhold: design notes
 ==========================
 
-Each note gives a failure met while the first cut was built, its cause and
-its fix. Every figure is from the schematic, run with ``signoff sim`` at the
-corner named (tt where none is named) on the bench of its section: core for
-section 1, phase for section 2, ota for section 3, and the bench named in
-section 4. Figures marked CI come from the CI run of ``signoff run`` on
-2026-12-20.
+Each note gives a failure met while the cell was built, its cause and its
+fix. A figure names its bench and run. ``signoff sim`` runs are single
+benches at one corner, a hand run is a copy of a testbench deck changed as
+described, and CI means the ``signoff run`` of both configurations recorded
+in the README. Figures are from the schematic unless they are marked
+extracted, which means the drawn core's extraction inside the whole cell.
 
 1. Memory pair and sources
 ==========================
@@ -20,20 +20,23 @@ section 4. Figures marked CI come from the CI run of ``signoff run`` on
 -------------------------------
 
 A cascoded pfet_01v8 source over 30 kOhm could not be biased at ss_cold:
-vbp needed about 0 V and the cascode gate about -0.2 V. The source device
-stays pfet_01v8, its cascode is pfet_01v8_lvt, and the degeneration is
-15 kOhm, the most that vbp allows (0.23 V at ss_cold). The cascode gate sits
-0.1 V above vbp. An all-lvt source was tried first and gave only 5 to
-12 MOhm, because pfet_01v8_lvt has a low output resistance at 0.2 to 0.3 V.
+vbp needed about 0 V and the cascode gate about -0.2 V. The first cut used
+15 kOhm, the most that vbp allowed at L 1. The source device is now 60
+fingers of W 2 at L 0.5, whose lower overdrive frees vbp for 24 kOhm (vbp
+0.26 V at ss_cold, core bench). The cascode is pfet_01v8_lvt W 64 at L 1,
+with its gate 85 mV above vbp. An all-lvt source was tried first and gave
+only 5 to 12 MOhm, because pfet_01v8_lvt has a low output resistance at 0.2
+to 0.3 V.
 
 1.2 Acquisition at ss_hot
 -------------------------
 
-With 27 kOhm and 0.12 V of overdrive, body effect held gm_eff near
-1/(1.2 R), and the sampling time constant at ss_hot was about 56 ns against
-45 ns. The memory resistor is now 19.4 kOhm with 8 um wide transistors at
-0.07 V of overdrive, so gm_eff is about 35 uS and acquisition takes 322 ns
-at ss_hot (limit 350, acq bench, CI). The higher gm raises the noise (section 5).
+The memory resistor went from 19.4 to 22 kOhm for noise (section 6), which
+lowered gm_eff and took acquisition at ss_hot from 306 to 367 ns with C1 at
+15 units (acq bench, ``signoff sim``). C1 is now 12 units of 53 fF, which
+gives 309 ns on the schematic and 322 ns extracted. S1 of four fingers costs
+about 4 ns against one finger. The time constant's spread from tt to ss_hot
+stays near 1.3, as the architecture expects.
 
 1.3 Bias mirror drift
 ---------------------
@@ -46,20 +49,48 @@ voltages holds the sources within 0.5 %.
 ---------------------------------------------
 
 The clock edges on the memory drains reached vnc through the cascode gates,
-and vcm through the diode that stacked vnc on top of it. The gate-step
-figure read 2.9 fC. vnc and vcm each carry 0.5 pF of MIM decoupling, and vcm
-now has its own 1 uA branch instead of sharing the vnc diode.
+and vcm through the diode that stacked vnc on top of it. vnc and vcm each
+carry 0.5 pF of MIM decoupling, and vcm has its own 1 uA branch.
 
-1.5 Slow settling of vcm after the ramp
----------------------------------------
+1.5 Drain resistance read wrongly
+---------------------------------
 
-vcm took about 7 us to settle after the supply ramp, and the common mode of
-the held gates drifted with it, by about 1 mV within a hold phase at 4.5 us.
-The attenuation testbench read this drift as injection error. With the
-separate vcm branch of 1.4, vcm is within 0.2 mV of its final value 2.5 us
-after the ramp (a hand run of the atten deck, probing vcm), and the attenuation testbench measures from 6 us on. The
-offset testbench reads at 6 us: read at 4 us after a 1 us ramp, two mismatch
-samples moved by up to 22 nA, and read at 9 us they moved by 0.1 nA.
+The core bench read 5 MOhm at first, because the bias shared by six
+load-side sources was still drifting by about 50 nA/us. The two sides step
+in opposite directions, so the bench now reads the difference of their
+currents, which removes the drift. The drain resistance is 44 MOhm or more
+at every corner (core bench, ``signoff sim``), and the same at a tenfold
+tighter tolerance.
+
+1.6 Source cascode length
+-------------------------
+
+An L 1.5 cascode raised its share of the output noise from 1.0 to 1.85 nA
+a side. L 1 at the same width gives less noise and still 44 MOhm at ss_hot.
+
+1.7 Start-up of the source replica
+----------------------------------
+
+A 1 uA replica branch through 240 kOhm, loaded by the wider source gates,
+slowed the bias start-up to 2.86 us at ss_cold. The replica now runs at
+2 uA (12 source fingers over a fifth of the resistor), which costs 1.8 uW.
+
+1.8 Sink current with nf=2
+--------------------------
+
+A 2 uA sink drawn as one nf=2 device gave a 1.1 % current error against the
+nf=1 reference device. Two copies of the reference device give the ratio
+exactly.
+
+1.9 vnc against the resistor corner
+-----------------------------------
+
+With 550 kOhm under an lvt diode, vnc moved about 2.5 times too far with the
+resistor corner, which left 62 mV on the memory cascode at ss_hot and 53 mV
+on the memory transistor at ff_hot. A standard-threshold diode over
+400 kOhm gives 82 and 89 mV at ss_hot and 76 and 70 mV at ff_hot. At the
+hot corners the window for both devices is only 145 to 170 mV, so both
+cannot keep 0.1 V.
 
 2. Phase generator
 ==================
@@ -75,12 +106,11 @@ to t_d + t_e). A longer hold-end delay fixed the margin.
 
 With t_ho 7.5 ns above t_d + t_e and t_no of 4.6 ns, the previous cell's
 output switch closed 2.8 ns before this cell's own output switch opened, so
-the new input current ran through the cell into the next one at the moment
-the held current is read. The func testbench read errors of 1.5 uA at tt.
-The order needs t_d + t_e + 2 ns < t_ho < t_d + t_e + t_no. The hold-end
-delay is shorter (L 10 and 5) and t_no longer (L 5), which gives
-t_ho - (t_d + t_e) of 3.8 to 6.2 ns and t_d + t_e + t_no - t_ho of 3.8 to
-8.6 ns over the four corners. The phase testbench prints both margins.
+the new input current ran through the cell into the next one. The order
+needs t_d + t_e + 2 ns < t_ho < t_d + t_e + t_no - 2 ns. The hold-end delay
+(MN3 at L 12) and t_no (MP17 at L 7) now give a t_ho margin of 2.90 ns and a
+pass margin of 4.06 ns at worst over the four corners and the 24 crossings
+(phase bench, ``signoff sim``).
 
 2.3 Delay spread over corners
 -----------------------------
@@ -94,8 +124,33 @@ spread by 2.1 times.
 ---------------------
 
 The phase generator drew 2.1 uA at ff_hot, 1.4 uA of it static leakage of
-short pfets. The logic pfets are L 0.25 and every lvt pfet is L 1 or more,
-which brings ff_hot to 0.7 uA.
+short pfets. The logic pfets are L 0.25 and every lvt pfet is L 1 or more.
+
+2.5 phe_b one inverter late
+---------------------------
+
+phe_b was first taken from an inverter on phe, and lagged it by 0.21 to
+0.47 ns. Both outputs now come from one node: phe through an inverter and
+phe_b through a transmission gate of equal delay, then through equal
+drivers, with a weak cross-coupled pair between the outputs that holds back
+whichever edge moves first. The skew is 0.055 ns at worst over the corners
+and the crossings.
+
+2.6 Rise and fall imbalance
+---------------------------
+
+The cross-coupled pair's NMOS fights the driver's pull-up, so rising edges
+were delayed more than falling ones, 0.12 ns at sf with a W 1.5 driver
+PMOS. W 2.5 balances the edges.
+
+2.7 Phase testbench tolerance
+-----------------------------
+
+At the default reltol the bench misplaced the slow delay-chain edges by up
+to 0.9 ns and the skew by 0.2 ns. It runs at reltol 1e-4, which agrees with
+1e-5 within 2 ps of skew and 0.1 ns of margin. The skew is measured with
+trig and targ, because a crossing time from ``meas when`` keeps seven
+digits, 10 ps at 12 us.
 
 3. Miller amplifier
 ===================
@@ -104,17 +159,16 @@ which brings ff_hot to 0.7 uA.
 ---------------
 
 The hold load on Y is only about 0.1 pF, and the CMFB's internal poles sat
-near its unity-gain frequency (21 deg of margin). A 0.5 pF MIM capacitor on
-each output and shorter diode and load devices give 78 deg.
+near its unity-gain frequency (21 deg of margin). A MIM capacitor on each
+output and shorter diode and load devices fixed it. The capacitors are now
+1 pF (section 6).
 
 3.2 Noise of the folding sinks
 ------------------------------
 
 The sinks gave twice the input pair's noise. A larger tail and resistor
 degeneration of the sinks, which costs less noise per volt of headroom than
-overdrive does, brought the amplifier to 19 nV/rtHz at 1 MHz. In place, in
-hold, the input capacitance against the capacitance at X raises it to
-24 nV/rtHz, and a wider or longer input pair made this worse.
+overdrive does, brought the amplifier to 19 nV/rtHz at 1 MHz.
 
 3.3 Output common mode over corners
 -----------------------------------
@@ -128,31 +182,117 @@ long-L mirror, which holds it within 13 mV of vcm.
 
 The NMOS cascode went into triode at ss_hot because the fold node rose by
 0.15 V from cold to hot, and the gain fell to 41 dB. Less drop on the sinks,
-a shorter bias device and wider cascodes restore 60 dB. The CMFB tail, which
-had shared a high-overdrive finger with the sinks, has its own mirror.
+a shorter bias device and wider cascodes restore 60 dB.
 
-4. Testbenches
+3.5 Common-mode charge of S1
+----------------------------
+
+With the CMFB sensing Y, X floated in hold and S1's common-mode charge met
+only C3 and the gate's own capacitance. It stepped both gates by about
+1.5 mV, and gm_p - gm_n turned that into a held-current error of 1.07 nA
+with Miller on against 0.71 nA with it off. The CMFB now senses X, so in
+hold it keeps the gates' common mode through C1 and S1's common-mode charge
+ends on C3. The pm bench breaks the common-mode loop at the sense inputs on
+X.
+
+3.6 S3's charge with the CMFB on X
+----------------------------------
+
+S3 opens while S1 still ties the gate to the diode, so its charge is left
+across C1 on the X side. Once S1 opens, the CMFB returns X and moves the
+gates by that step. S3 and S4 are now two fingers, each with a one-finger
+dummy on X driven by phe_b. With the matched phe_b the S3 part of the
+Miller-on error is 0.025 to 0.031 nA at tt (atten bench).
+
+3.7 Start-up of the amplifier bias
+----------------------------------
+
+The amplifier's own bias chain (ibn into a long-L diode, then vbp and vbn)
+charges the large sink gates from microamps, so after a fast supply ramp the
+folding sinks stay off for about 2 us and X and Y sit near 0.8 V at
+ss_cold. After a 2 us ramp the cell's samples settle within 8 nA 4.0 us
+after the ramp at ss_cold and 3.0 us at tt and ss_hot (hand runs of the func
+deck with the ramp shortened, extracted). After the specified 10 us ramp
+the power-up time is 1.0 to 2.0 us. The lin and acq benches therefore take
+their first sample 4 us after their 2 us ramp, and atten and offset, which
+run at tt, read 4 us after it.
+
+4. Core layout
 ==============
 
-4.1 Input node floating between phases
+4.1 Connections of the second side
+----------------------------------
+
+The right-hand copies of some vias landed on the p side's bus height, so gn
+and dn were open and LVS failed. The n-side vias use each net's own height.
+After the clock bars were reordered, the pin labels sat on the wrong metal
+and LVS swapped the clocks. The labels follow the bars.
+
+4.2 Substrate ring corners
+--------------------------
+
+Overlapping contact strips at the ring corners broke the local-interconnect
+and contact spacing rules. The sides' contacts stop short and are joined by
+li and metal1 only. Two metal3 shields 0.1 um apart, and a metal1 via against
+a tap with two-finger S1, were moved.
+
+4.3 X coupled to the drain
+--------------------------
+
+The xp and dp risers first ran side by side (3.5 fF). X is a virtual ground
+in hold, so a drain step moves the gate by C_xd/C1 of itself, about 0.5 % of
+gain. S1 and Sout sit at the axis with dp rising inside the ring, S3 and its
+dummy further out, and outp leaves on metal4 over a vss plate. The extracted
+xp-to-dp capacitance is 0.006 fF.
+
+4.4 Gate capacitance of the MIM units
+-------------------------------------
+
+Magic counts metal4 over metal3 inside a MIM as wiring, about 3 fF a unit
+onto G. A narrow top-plate contact and narrow gate strips cut this. About
+15 fF a gate remains, which is extraction over-count and would not be there
+in silicon.
+
+4.5 Head resistance of split resistors
+--------------------------------------
+
+Interleaving R1 and R2 needs each as two strips in series, and the second
+head adds about 1 kOhm (5 %), which cost 11 ns of acquisition at ss_hot when
+the schematic held one strip. The schematic now holds both halves (two
+res_high_po of L 10.09 each, 22.0 kOhm in all at tt), so extraction and
+schematic agree.
+
+4.6 Drain-to-gate wiring and the Miller-off error
+-------------------------------------------------
+
+Extracted, the Miller-off error E_off rose from 6.2 to 11.5 nA (atten bench,
+tt). The extraction holds 1.7 fF from dp to gp. In hold dp moves by the
+drain step to the next cell's diode voltage, about 0.12 V at full scale and
+of opposite sign on the two sides, and that charge lands on the gate. With
+Miller off the gate capacitance is about 0.9 pF, which makes about 5 nA of
+held current. With Miller on the same charge meets C_M and stays below
+0.2 nA. The row holds either way, so the coupling is left as drawn.
+
+5. Testbenches
+==============
+
+5.1 Input node floating between phases
 --------------------------------------
 
 With the dump switch on the steering generator's sampling phase, the 50 MOhm
 input node floated for about 5 ns at each change of phase and ran into the
-switch junctions. The dump switch now closes on A's own hold phase, from a
-fourth phase generator, which makes before the switch into A breaks and
-breaks after it makes.
+switch junctions. The dump switch closes on A's own hold phase, from a
+fourth phase generator, which makes before the switch into A breaks.
 
-4.2 Hold operating point at 125 C
+5.2 Hold operating point at 125 C
 ---------------------------------
 
 In the stability testbench the amplifier inputs float in hold, and at the
-hot corners the early switches' leakage set them far from vcm. The amplifier
-gain read 26 dB at ff_hot. Inductors of 1 TH from Y to X close the early
-switches at DC only, so the operating point is the one a hold phase starts
-from, and the gain reads 57 dB.
+hot corners the early switches' leakage set them far from vcm. Inductors of
+1 TH from Y to X close the early switches at DC only, so the operating point
+is the one a hold phase starts from.
 
-4.3 ngspice control blocks
+5.3 ngspice control blocks
 --------------------------
 
 ``compose`` reads "0 -4" as one difference, so negative values are
@@ -161,36 +301,201 @@ made them, so results carried across analyses are kept in shell variables.
 Measurement lines print their own result as "name = value", which signoff
 would take as a figure, so they are sent to /dev/null.
 
-4.4 Model bins in hand runs
+5.4 Model bins in hand runs
 ---------------------------
 
 Decks run by hand without ``set ngbehavior=hsa`` give nf > 1 devices the
-wrong model bin (an 18 % current error) or abort on a negative Pclm.
-``signoff sim`` sets it, so only hand runs are affected.
+wrong model bin or abort on a negative Pclm. ``signoff sim`` sets it.
 
-4.5 Tolerances and simulation time
+5.5 Tolerances and simulation time
 ----------------------------------
 
-The lin deck at tt was run by hand at four settings, on the netlists of
-the first commit. With reltol 1e-4, abstol
-1e-13 and chgtol 1e-17 it took 16 minutes and gave a gain of 1.001287. The
-default tolerances took 1.3 minutes but gave 0.99995, a gain error of 0.13 %
-made by the simulator. reltol 3e-4 alone gave 1.001274 in 2.6 minutes, so
-the lin, func, acq and atten testbenches use it. The offset and power
-testbenches keep the defaults, since their error scales with the signal,
-which is zero or not needed to that accuracy there.
+The lin deck at tt with reltol 1e-4, abstol 1e-13 and chgtol 1e-17 gave a
+gain of 1.001287 on the first cut, and the default tolerances gave 0.99995,
+an error of 0.13 % made by the simulator. reltol 3e-4 alone gave 1.001274,
+so the lin, func, acq and atten testbenches use it.
 
-4.6 Seven digits in a measurement
----------------------------------
+5.6 Reading instant of the held current
+---------------------------------------
 
-A ``meas`` result keeps about seven significant digits, 0.1 uV on a gate at
-0.8 V, and the Miller-on gate error is below that. The attenuation testbench
-therefore measures each gate less its own value before the clock edge.
+i_o was read 2 ns before A's Sout opened, which falls 1.6 ns after B's S1
+has opened, on B's own switching edge (about +26 nA at 4 uA). The lin, func
+and offset benches now read 1 ns before B's S3 opens, while B is still
+diode-connected. The gain at tt moved from 1.005 to 0.998 on the same
+netlists. func reads B into its load 1 ns before A's next S3 opens.
 
-5. Open
-=======
+5.7 Parts of the Miller-on error
+--------------------------------
 
-The noise estimate is 8.45 nA against 5 nA at tt (noise bench, CI: frozen
-4.8, hold 2.1, direct 6.6 nA), above the architecture's estimate of 5.5 nA, because the
-memory and source transconductances had to rise for acquisition and
-headroom (1.1 and 1.2).
+The atten bench first took S3's common-mode step as the step of X between
+the clock edge and S1's edge, read on S1's edge itself. The gates follow X
+through C1 while S1 still ties them to the diode, and S1's edge couples into
+both, so the reading held 2.4 mV of S1's step. S3's part is now the change
+across C1 (X less G, common mode) read 1 ns before S1's edge starts, and
+S1's part is the rest of the common-mode step at the end of hold.
+
+5.8 Simulator error of the Miller-on error
+------------------------------------------
+
+E_on lies below what the transient resolves. Hand runs of the atten deck at
+tt on the extracted core, with everything else as in the bench, gave the
+following values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - E_on (nA)
+     - S3 part
+     - S1 part
+     - Differential part
+   * - gear, reltol 3e-4 (the bench)
+     - 0.080
+     - -0.031
+     - -0.044
+     - -0.005
+   * - gear, reltol 3e-4, trtol 1
+     - 0.025
+     - -0.025
+     - 0.060
+     - -0.010
+   * - gear, reltol 3e-4, step at most 1 ns
+     - 0.050
+     - -0.026
+     - 0.083
+     - -0.007
+   * - gear, reltol 1e-4
+     - 0.020
+     - -0.027
+     - 0.055
+     - -0.009
+   * - gear, reltol 3e-5
+     - 0.014
+     - -0.025
+     - 0.049
+     - -0.010
+   * - gear, reltol 1e-5
+     - 0.011
+     - -0.024
+     - 0.045
+     - -0.010
+   * - trap, reltol 3e-4
+     - 0.007
+     - -0.033
+     - 0.042
+     - -0.003
+
+The tenfold tighter run (3e-5) moves E_on by 82 %, so the check that it
+moves by less than 10 % is not met, and a tenfold step from 1e-4 to 1e-5
+still moves it by 45 %. E_on is the sum of parts that cancel, and each part
+settles to within about 10 % while the sum does not. The bench's E_on of
+0.080 nA is the largest of every setting tried, so the bench's ratio is a
+lower bound. E_off moves by 1 %. The row needs E_on below E_off / 10, about
+1.16 nA, which every setting meets by 14 times or more.
+
+6. Noise
+========
+
+The noise row is an estimate from .noise and kT/C (noise bench, tt). Three
+attempts were recorded, each on the netlists of its time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Total
+     - Frozen
+     - Hold
+     - Direct
+     - Run
+   * - 1
+     - first cut, R_n 19.4 and R_p 15 kOhm
+     - 8.45
+     - 4.8
+     - 2.1
+     - 6.6
+     - CI of the first whole circuit, schematic
+   * - 2
+     - resistor split, R_n 22 and R_p 24 kOhm within 0.55 V at ss_cold
+     - 7.43
+     - 4.56
+     - 1.73
+     - 5.60
+     - ``signoff sim``, extracted
+   * - 3
+     - amplifier output capacitors 0.5 to 1 pF
+     - 7.06
+     - 4.57
+     - 1.45
+     - 5.18
+     - ``signoff sim``, extracted
+
+All figures are nA rms of differential held current. Attempt 2 on the
+schematic with C1 at 15 units went from 8.22 to 7.60 nA. In attempt 3 the
+schematic went from 8.13 to 7.55 nA with 1 pF and to 7.28 nA with 2 pF,
+which was not taken because acquisition at ss_hot then passes 315 ns on the
+schematic. S3 and its dummies at twice the width gave 8.04 nA against 8.13
+and were not taken. S3's own share is small (below 0.01 nA of the direct
+part), and the charge that S3 freezes on X is part of the frozen term,
+which neither change moved.
+
+The direct part is A's output noise in hold seen through B's sampling
+response. Its shares by device, weighted by that response, were taken from
+hand runs of the noise deck with a per-device noise summary. The following
+table gives them in nA rms, with the share of the power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Attempt 2 (schematic, C1 15 units)
+     - Attempt 3 (extracted)
+   * - R_p, both sides
+     - 3.29 (27 %)
+     - 3.07 (31 %)
+   * - R_n, both sides
+     - 3.34 (28 %)
+     - 3.08 (31 %)
+   * - memory transistors and cascodes
+     - 2.35 (14 %)
+     - 2.15 (15 %)
+   * - source devices
+     - 1.92 (9 %)
+     - 1.40 (6 %)
+   * - source cascodes
+     - 1.73 (7 %)
+     - 1.00 (3 %)
+   * - amplifier
+     - 1.76 (8 %)
+     - 1.74 (10 %)
+   * - next cell and output switches
+     - 1.55 (6 %)
+     - 1.15 (4 %)
+   * - total
+     - 6.33
+     - 5.55
+
+The resistors give about 60 % of the direct part. Their noise current
+per side is near 4kT/R over the noise bandwidth of the next cell, and the
+frozen part has the same form, so both fall only with larger resistors or a
+narrower bandwidth. The headroom at res_high and -40 C bounds the
+resistors (0.538 V of the 0.55 V budget at ss_cold, core bench), and
+acquisition at ss_hot bounds the time constant at tt. The next cell's
+response also has a shelf from about 10 to 100 MHz, where C1 and C3 return
+through the amplifier's output rather than to ground, which lifts its noise
+bandwidth to about twice 1/(4 tau). The 1 pF output capacitors lowered that
+shelf. The best figure is 7.06 nA on the extracted core. Reaching 5 nA needs
+a change of topology, for example a narrower sampling bandwidth in the last
+part of the sampling phase, or a time constant that tracks the MIM against a
+replica so that its corner spread no longer costs noise.
+
+7. Crossed corners and mismatch
+===============================
+
+CROSSINGS_AND_MISMATCH
+
+8. Schematic and extracted
+==========================
+
+SCHEMATIC_AND_EXTRACTED

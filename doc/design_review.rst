@@ -11,7 +11,8 @@ specification and the plan. Each finding below gives the failing case they
 showed, its severity, the fix or the reason for none, and the run of this
 project that covers it. DR1 to DR8 come from the first review. DR9 comes
 from a second reading of the plan and the specification, and was then
-checked by simulation.
+checked by simulation. DR10 to DR18 come from the review of the first whole
+circuit and of the revised plan.
 
 1. Findings
 ===========
@@ -92,8 +93,79 @@ The table lists every finding that held for the plan.
        adds a held-current error through gm_p - gm_n. The differential
        gate-voltage ratio does not see it.
      - serious
-     - Confirmed at tt by the atten bench in the CI run, on the schematic:
-       1.07 nA with Miller on against 0.71 nA with Miller off. The held-current ratio is a row of the
-       project's own. The fix, cancelling S1's common-mode charge, is not
-       done yet.
-     - atten (ratio_held) at tt, in CI, open in the pending list
+     - Confirmed at tt on the first cut: 1.07 nA with Miller on against
+       0.71 nA with Miller off. The locked atten row now judges the held
+       current, and DR10 to DR12 carry the fix.
+     - atten (ratio_held) at tt, in CI
+   * - DR10
+     - The atten row judged the gate voltage and passed at 3716 while the
+       held current got worse, because S1's common-mode charge stepped the
+       gates by 1.5 mV and gm_p - gm_n turned it into current.
+     - serious
+     - The CMFB senses X (kh_cell ties its sense inputs to xp, xn), so in
+       hold the gates' common mode is held through C1. The pm bench breaks
+       the common-mode loop at the sense inputs on X, in hold and in
+       sampling.
+     - pm and func at every corner, in CI
+   * - DR11
+     - With the CMFB on X, S3's charge displaces X, and the loop puts that
+       step on the gates once S1 opens.
+     - serious
+     - S3 and S4 of two fingers, each with a one-finger dummy on X driven
+       by phe_b, the complement of phe within 0.2 ns (0.055 ns at worst over
+       the corners and crossings) and low while men is low.
+     - the phase bench's rows phase_skew, phase_hold_end, phase_pass,
+       phase_window, phase_early and phase_dummy_off at every corner, in CI
+   * - DR12
+     - A minimum S1 leaves too little signal-dependent charge for the ratio
+       to show the technique.
+     - moderate
+     - S1 and S2 of four fingers. The ratio on the held current is
+       ATTEN_SCH on the schematic and ATTEN_EXT extracted, and acquisition
+       holds at every corner.
+     - atten at tt and acq at every corner in both configurations, in CI
+   * - DR13
+     - i_o was read after the receiving cell's S1 had opened, on its
+       switching edge.
+     - serious
+     - lin, func and offset read 1 ns before the receiving cell's S3 opens.
+     - lin and func at every corner, in CI
+   * - DR14
+     - The noise floor of this topology lies near 7.5 nA.
+     - serious
+     - Three attempts recorded in the design notes (section 6): 8.45, 7.43
+       and 7.06 nA, with the per-device shares. The row stays unmet with its
+       best figure.
+     - noise at tt, in CI, listed in the pending list
+   * - DR15
+     - The headroom budget used nominal resistors.
+     - moderate
+     - 22 and 24 kOhm, whose drop at ss_cold is 0.538 V of the 0.55 V
+       budget at res_high and -40 C, with every stacked device saturated
+       by 0.1 V at ss_cold.
+     - lin (gain) and func at ss_cold, in CI, and the core bench
+   * - DR16
+     - The common-mode step budget did not follow from the attenuation
+       row.
+     - moderate
+     - The atten bench prints E_on's parts (S3's and S1's common-mode
+       steps through gm_p - gm_n, and the differential rest). A hand run at
+       a tenfold tighter reltol moves E_on by 82 %, so E_on is not
+       resolved and the check of 10 % is not met. Every tolerance tried
+       gives E_on at least 14 times below the row's bound (design notes,
+       section 5.8).
+     - atten at tt, in CI, and the hand runs in the design notes
+   * - DR17
+     - The cell was not settled 2.5 us after the supply ramp at ss_cold,
+       and the lin bench hid it.
+     - serious
+     - func prints the power-up time at every corner (1.0 to 2.0 us after
+       the 10 us ramp). Every bench takes its first sample 4 us after its
+       2 us ramp, past the 4.0 us that a 2 us ramp needs at ss_cold.
+     - func at every corner, in CI, and the hand runs in the design notes
+   * - DR18
+     - Acquisition at ss_hot had too little margin for the extracted core.
+     - serious
+     - C1 of 12 units and the split resistors give ACQ_SCH ns on the
+       schematic and ACQ_EXT ns extracted at ss_hot.
+     - acq at every corner in both configurations, in CI

@@ -29,23 +29,25 @@ cell.
           iref 1 uA          clk  men
              |                |    |
         +---------+      +----------+
-        | kh_bias |      | kh_phase |---- phs_b, phe, phh_b
+        | kh_bias |      | kh_phase |---- phs_b, phe, phe_b, phh_b
         +---------+      +----------+
            | vbp vbpc vnc vcm ibn
-   +-------+----------------------------------+
-   |      kh_src  pfet_01v8 + lvt cascode      |
-   |         dp                    dn          |
-inp o--------+                     +-------o inn
-   |  kh_core                                  |
-   |   T1, T2 nfet_01v8_lvt + cascode          |
-   |   S1 dp-gp, S2 dn-gn (pfet_01v8_lvt)      |
-   |   C1 gp-xp, C3 gp-yp, C2 gn-xn, C4 gn-yn  |
-   |   S3 xp-yp, S4 xn-yn, Sout dp-outp, dn-outn|--o outp, outn
-   +-------+---------------------+-------------+
-           | xp xn               | yp yn
-        +-----------------------------+
-        | kh_ota  folded cascode, CMFB|
-        +-----------------------------+
+   +-------+------------------------------------+
+   |      kh_src  pfet_01v8 + lvt cascode        |
+   |         dp                      dn          |
+inp o--------+                       +-------o inn
+   |  kh_core (drawn)                            |
+   |   T1, T2 nfet_01v8_lvt + cascode            |
+   |   S1 dp-gp, S2 dn-gn (pfet_01v8_lvt)        |
+   |   C1 gp-xp, C3 gp-yp, C2 gn-xn, C4 gn-yn    |
+   |   S3 xp-yp, S4 xn-yn, dummies on X (phe_b)  |
+   |   Sout dp-outp, dn-outn                     |--o outp, outn
+   +-------+-----------------------+-------------+
+           | xp xn                 | yp yn
+        +---------------------------------+
+        | kh_ota  folded cascode          |
+        | CMFB senses X, drives Y         |
+        +---------------------------------+
 ```
 
 ## 2. Results
