@@ -349,11 +349,11 @@ following values.
      - S3 part
      - S1 part
      - Differential part
-   * - gear, reltol 3e-4 (the bench)
-     - 0.080
-     - -0.031
-     - -0.044
-     - -0.005
+   * - gear, reltol 3e-4 (the bench, CI)
+     - 0.026
+     - -0.027
+     - 0.062
+     - -0.009
    * - gear, reltol 3e-4, trtol 1
      - 0.025
      - -0.025
@@ -385,13 +385,13 @@ following values.
      - 0.042
      - -0.003
 
-The tenfold tighter run (3e-5) moves E_on by 82 %, so the check that it
+The tenfold tighter run (3e-5) moves E_on by 45 %, so the check that it
 moves by less than 10 % is not met, and a tenfold step from 1e-4 to 1e-5
-still moves it by 45 %. E_on is the sum of parts that cancel, and each part
-settles to within about 10 % while the sum does not. The bench's E_on of
-0.080 nA is the largest of every setting tried, so the bench's ratio is a
-lower bound. E_off moves by 1 %. The row needs E_on below E_off / 10, about
-1.16 nA, which every setting meets by 14 times or more.
+moves it by 45 % too. E_on is the sum of parts that cancel, and each part
+settles to within about 10 % while the sum does not. E_off moves by 1 %.
+The row needs E_on below E_off / 10, about 1.15 nA, and the largest E_on of
+every setting tried is 0.050 nA, 23 times below that. The ratio is
+therefore at least 230, and the printed figure is not a precise number.
 
 6. Noise
 ========
@@ -493,9 +493,319 @@ replica so that its corner spread no longer costs noise.
 7. Crossed corners and mismatch
 ===============================
 
-CROSSINGS_AND_MISMATCH
+The lin and func benches were run once at each of the 24 crossed corners
+(``make crossings``: every process at both supply ends and both temperature
+ends, with the passives opposite to the transistors, both ways for sf and
+fs), on the extracted core. The following table gives their figures. No row
+was missed, so no crossing became a row. The narrowest margin is the gain at
+fs with high passives, 0.99536 at 1.62 V and 125 C against 0.995. The drain
+step to the next cell's diode voltage through the drain node's resistance
+(section 1.5) sets the gain error, and it is largest there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Supply (V)
+     - Temperature (C)
+     - R and C
+     - sig_err (nA)
+     - gain
+     - function (nA)
+     - power-up (us)
+   * - ss
+     - 1.98
+     - -40
+     - low
+     - 0.2876
+     - 0.99827
+     - 10.82
+     - 1.002
+   * - ss
+     - 1.98
+     - 125
+     - low
+     - 1.0413
+     - 0.99749
+     - 18.76
+     - 1.003
+   * - ss
+     - 1.62
+     - -40
+     - low
+     - 0.3401
+     - 0.99816
+     - 12.15
+     - 2.004
+   * - ss
+     - 1.62
+     - 125
+     - low
+     - 1.0892
+     - 0.9973
+     - 20.43
+     - 1.004
+   * - ff
+     - 1.98
+     - -40
+     - high
+     - 0.5209
+     - 0.99787
+     - 10.18
+     - 1.001
+   * - ff
+     - 1.98
+     - 125
+     - high
+     - 1.3174
+     - 0.99746
+     - 18.11
+     - 1.002
+   * - ff
+     - 1.62
+     - -40
+     - high
+     - 0.9298
+     - 0.9975
+     - 19.84
+     - 2.002
+   * - ff
+     - 1.62
+     - 125
+     - high
+     - 1.7334
+     - 0.99657
+     - 27.83
+     - 1.003
+   * - sf
+     - 1.98
+     - -40
+     - high
+     - 0.6621
+     - 0.99795
+     - 12.92
+     - 1.002
+   * - sf
+     - 1.98
+     - -40
+     - low
+     - 0.6941
+     - 0.99791
+     - 13.38
+     - 1.002
+   * - sf
+     - 1.98
+     - 125
+     - high
+     - 1.6385
+     - 0.99704
+     - 22.77
+     - 1.003
+   * - sf
+     - 1.98
+     - 125
+     - low
+     - 1.1967
+     - 0.99728
+     - 20.43
+     - 1.003
+   * - sf
+     - 1.62
+     - -40
+     - high
+     - 0.7909
+     - 0.99779
+     - 15.4
+     - 2.003
+   * - sf
+     - 1.62
+     - -40
+     - low
+     - 0.79
+     - 0.99775
+     - 15.15
+     - 2.003
+   * - sf
+     - 1.62
+     - 125
+     - high
+     - 1.7488
+     - 0.99661
+     - 26.82
+     - 1.004
+   * - sf
+     - 1.62
+     - 125
+     - low
+     - 1.2547
+     - 0.99713
+     - 21.97
+     - 1.004
+   * - fs
+     - 1.98
+     - -40
+     - high
+     - 0.4146
+     - 0.99824
+     - 9.17
+     - 1.002
+   * - fs
+     - 1.98
+     - -40
+     - low
+     - 0.2976
+     - 0.99841
+     - 8.46
+     - 1.002
+   * - fs
+     - 1.98
+     - 125
+     - high
+     - 0.7731
+     - 0.99806
+     - 13.39
+     - 1.002
+   * - fs
+     - 1.98
+     - 125
+     - low
+     - 0.9505
+     - 0.99827
+     - 12.29
+     - 1.002
+   * - fs
+     - 1.62
+     - -40
+     - high
+     - 1.4439
+     - 0.99552
+     - 37
+     - 2.002
+   * - fs
+     - 1.62
+     - -40
+     - low
+     - 0.3515
+     - 0.99816
+     - 13.1
+     - 1.002
+   * - fs
+     - 1.62
+     - 125
+     - high
+     - 1.8744
+     - 0.99536
+     - 38.35
+     - 1.003
+   * - fs
+     - 1.62
+     - 125
+     - low
+     - 1.1496
+     - 0.99782
+     - 16.65
+     - 1.003
+
+The phase bench was run at the same crossings on the schematic. The worst
+figures there are a skew of 0.055 ns (sf, 1.62 V, -40 C), a t_ho margin of
+2.90 ns and a pass margin of 4.06 ns (both ff or fs at 1.98 V and -40 C), and
+a window of 482.8 ns (ss_hot). kh_phase has no kit passives, so its two
+passive corners give the same figures.
+
+Five fixed-seed mismatch samples at tt (``make mismatch``, extracted core)
+gave the following spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lowest
+     - Highest
+     - Sigma
+   * - lin.sig_err_na
+     - 0.317
+     - 0.416
+     - 0.040
+   * - lin.gain
+     - 0.99826
+     - 0.99833
+     - 0.00003
+   * - lin.offset_na (intercept of the fit)
+     - -0.89
+     - 0.45
+     - 0.57
+   * - atten.ratio_held
+     - 86
+     - 730
+     - 263
+   * - atten.ei_on_na
+     - 0.016
+     - 0.133
+     - 0.044
+   * - atten.ei_off_na
+     - 11.41
+     - 11.71
+     - 0.11
+
+Mismatch moves E_on within the spread that the simulator alone gives
+(section 5.8), and the lowest ratio still holds 8.6 times the row's bound.
 
 8. Schematic and extracted
 ==========================
 
-SCHEMATIC_AND_EXTRACTED
+Every row was run on the schematic (``signoff sim`` with ``--schematic``)
+and extracted (the ``signoff run`` behind the README's table) on the same
+netlists. The following table gives each as schematic / extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - lin.sig_err_na (nA)
+     - 0.294 / 0.336
+     - 0.428 / 0.465
+     - 1.046 / 1.054
+     - 0.869 / 0.853
+   * - lin.gain
+     - 0.99825 / 0.99830
+     - 0.99791 / 0.99793
+     - 0.99694 / 0.99706
+     - 0.99767 / 0.99786
+   * - acq.t_acq_ns (ns)
+     - 236.0 / 247.8
+     - 268.3 / 279.5
+     - 313.6 / 326.2
+     - 212.7 / 224.6
+   * - pm.pm_hold_deg (deg)
+     - 74.4 / 78.9
+     - 72.1 / 76.9
+     - 76.8 / 80.3
+     - 77.3 / 81.2
+   * - pm.pm_cmfb_deg (deg)
+     - 85.0 / 86.1
+     - 85.5 / 86.6
+     - 84.8 / 85.8
+     - 84.9 / 85.9
+   * - pm.pm_sample_deg (deg)
+     - 82.2 / 81.9
+     - 79.7 / 79.1
+     - 84.0 / 82.9
+     - 84.7 / 84.4
+   * - func.err_max_na (nA)
+     - 11.8 / 11.0
+     - 14.5 / 14.2
+     - 23.1 / 21.9
+     - 17.2 / 15.0
+
+At tt alone, the attenuation ratio is 436 / 450 (both below the simulator's
+resolution of E_on, section 5.8), with E_off 5.26 / 11.51 nA (section 4.6),
+the noise estimate 7.55 / 7.06 nA and the power 91.15 / 91.22 uW.
+Extraction adds about 12 ns of acquisition at every corner and 4 to 5 deg of
+hold phase margin, from the bottom-plate and wiring capacitance on X, G and
+the drains. The extracted X-to-Y capacitance (Co2) is 1.02 fF on the p side
+and 1.04 fF on the n side, against C1/200 (3.2 fF for 12 units). The core is
+79.2 by 80.5 um (6375 um2), with 214 fF of extracted wiring capacitance.

@@ -120,9 +120,10 @@ The table lists every finding that held for the plan.
      - A minimum S1 leaves too little signal-dependent charge for the ratio
        to show the technique.
      - moderate
-     - S1 and S2 of four fingers. The ratio on the held current is
-       ATTEN_SCH on the schematic and ATTEN_EXT extracted, and acquisition
-       holds at every corner.
+     - S1 and S2 of four fingers. The ratio on the held current is 436 on
+       the schematic and 450 extracted at tt, both bounded below by about
+       230 by the simulator's resolution, and acquisition holds at every
+       corner.
      - atten at tt and acq at every corner in both configurations, in CI
    * - DR13
      - i_o was read after the receiving cell's S1 had opened, on its
@@ -150,9 +151,9 @@ The table lists every finding that held for the plan.
      - moderate
      - The atten bench prints E_on's parts (S3's and S1's common-mode
        steps through gm_p - gm_n, and the differential rest). A hand run at
-       a tenfold tighter reltol moves E_on by 82 %, so E_on is not
+       a tenfold tighter reltol moves E_on by 45 %, so E_on is not
        resolved and the check of 10 % is not met. Every tolerance tried
-       gives E_on at least 14 times below the row's bound (design notes,
+       gives E_on at least 23 times below the row's bound (design notes,
        section 5.8).
      - atten at tt, in CI, and the hand runs in the design notes
    * - DR17
@@ -166,6 +167,6 @@ The table lists every finding that held for the plan.
    * - DR18
      - Acquisition at ss_hot had too little margin for the extracted core.
      - serious
-     - C1 of 12 units and the split resistors give ACQ_SCH ns on the
-       schematic and ACQ_EXT ns extracted at ss_hot.
+     - C1 of 12 units and the split resistors give 313.6 ns on the
+       schematic and 326.2 ns extracted at ss_hot.
      - acq at every corner in both configurations, in CI

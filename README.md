@@ -17,8 +17,13 @@ fully differential folded-cascode amplifier sits between C1 (gate to X) and C3
 (gate to Y). While sampling, the early switch S3 shorts X to Y, so the
 amplifier is a follower at its common-mode level. S3 opens first, at common
 mode, and S1 opens next, so the differential part of S1's charge meets the
-gate capacitance multiplied by the amplifier's gain. The static pin men turns
-the Miller effect off (S3 stays closed).
+gate capacitance multiplied by the amplifier's gain. The amplifier's CMFB
+senses X, so in hold it keeps the gates' common mode and S1's common-mode
+charge ends on C3. Half-size dummies on X, driven by phe_b, take back S3's
+charge. The static pin men turns the Miller effect off (S3 stays closed).
+
+The memory core (kh_core) is drawn in Magic and every row is judged with its
+extraction inside the whole cell.
 
 ## 1. Block diagram
 
@@ -52,47 +57,55 @@ inp o--------+                       +-------o inn
 
 ## 2. Results
 
-The table gives every row of the specification with its best figure so far.
-All figures come from the schematic (xschem netlists with junction areas and
-estimated wire loads), in the CI run of `signoff run signoff/kernelhold.toml`
-on 2026-12-20 (`bash .ci/run` in a fresh clone). The core is not drawn yet,
-so rows that the specification holds on the extracted core are given on the
-schematic. The noise figure is an estimate from .noise and kT/C, not a
+The table gives every row of the specification at every corner where it
+runs. Every figure is from the extracted core inside the whole cell (the
+other blocks are xschem netlists with junction areas), in one `signoff run`
+of both configurations on commit 23b4397, the netlists that CI runs. The
+report's netlist column reads "schematic" for every row of the kind-models
+configuration, while its notes and each deck's cells show kh_core taken from
+its extraction. The noise figure is an estimate from .noise and kT/C, not a
 periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Signal-dependent error (nA) | 6 max | 0.26 | 1.10 | 1.03 | 0.86 | lin |
-| Current gain | 0.995 to 1.005 | 1.0012 | 1.0001 | 0.9991 | 1.0016 | lin |
-| Injection attenuation, gate voltage | 10 min | 3716 (see 2.1) | | | | atten |
-| Acquisition (ns) | 350 max | 247 | 280 | 322 | 224 | acq |
-| Hold phase margin (deg) | 55 min | 62.2 | 59.0 | 65.8 | 66.9 | pm |
-| CMFB phase margin (deg) | 55 min | 78.7 | 79.2 | 78.8 | 79.8 | pm |
-| Sampling phase margin (deg) | 45 min | 75.3 | 73.1 | 80.6 | 80.9 | pm |
-| Held-current noise, estimate (nA rms) | 5 max | 8.45 (unmet) | | | | noise |
-| Supply power (uW) | 120 max | 89.2 | | | | power |
-| Two-cell function from a ramp (nA) | 80 max | 6.6 | 11.7 | 20.5 | 8.3 | func |
-| Offset sigma, stretch (nA) | 40 max | 2.90 (20 samples) | | | | offset |
+| Signal-dependent error (nA) | 6 max | 0.34 | 0.47 | 1.05 | 0.85 | lin |
+| Injection attenuation, held current | 10 min | 450 (see 2.1) | | | | atten |
+| Acquisition (ns) | 350 max | 247.8 | 279.5 | 326.2 | 224.6 | acq |
+| Acquisition, analog configuration (ns) | 350 max | 247.8 | 279.5 | 326.2 | 224.6 | acq |
+| Current gain | 0.995 to 1.005 | 0.9983 | 0.9979 | 0.9971 | 0.9979 | lin |
+| Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | pm |
+| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.9 | pm |
+| Sampling phase margin (deg) | 45 min | 81.9 | 79.1 | 82.9 | 84.4 | pm |
+| Held-current noise, estimate (nA rms) | 5 max | 7.06 (unmet) | | | | noise |
+| Supply power (uW) | 120 max | 91.2 | | | | power |
+| Two-cell function from a ramp (nA) | 80 max | 11.0 | 14.2 | 21.9 | 15.0 | func |
+| Offset sigma, stretch (nA) | 40 max | 0.57 (20 samples) | | | | offset |
 | Model agreement (nA) | 2 max | not built | | | | model |
 | Model SFDR, stretch (dB) | 62 min | not built | | | | model |
 
-The project's own row on the held-current attenuation (section 2.1) reads
-0.67 at tt and is open. Only the rows that the specification names at every
-corner were run at the four corners.
+The project's own rows on the phase generator hold at every corner in the
+same run: phe_b within 0.054 ns of phe (0.2 ns max), the hold-end margin at
+least 4.98 ns and the pass-through margin at least 4.87 ns (2 ns min), a
+sampling window of at least 482.8 ns (450 ns min), S3 open 4.63 ns before
+S1 starts to open (1 ns min), and phe_b below 0.1 mV with men low. kh_core
+passes DRC and LVS in that run, and its planted layout fault is caught by
+LVS. The power-up time after the 10 us supply ramp is 1.0 us at tt, ss_hot
+and ff_hot and 2.0 us at ss_cold (func).
+
+Noise stays open after three recorded attempts (8.45, 7.43 and 7.06 nA),
+with the analysis in the design notes, section 6. The crossed corners and
+five mismatch samples are recorded in the design notes, section 7. Every
+crossing meets every row of lin and func, with the gain at 0.99536 at worst.
 
 ### 2.1 Injection attenuation
 
-With Miller off the differential gate error at full scale is 24.6 uV at tt.
-With Miller on it reads 6.6 nV in the CI run, and 5.4 nV in an earlier
-`signoff sim` run of the same netlists that measured 2 us later. Both are
-close to what the transient resolves at its tolerance (reltol 3e-4), so the
-ratio of 3716 is well above 10 but is not a precise number. Taken on the held
-current (each side's gate error times its own gm), the error is 0.71 nA with
-Miller off and 1.07 nA with Miller on. S1's common-mode charge meets only C3
-and the gate's own capacitance once X floats. It steps both gates by about
-1.5 mV (a hand run of the atten deck on the netlists of the first commit) and
-turns into a differential current through gm_p - gm_n. Cancelling that
-charge is open work.
+With Miller off the held-current error at full scale is 11.5 nA at tt. With
+Miller on it reads 0.026 nA, which is below what the transient resolves:
+hand runs at other tolerances and integration methods give 0.007 to
+0.050 nA (design notes, section 5.8). The ratio is therefore at least 230,
+and the printed 450 is not a precise number. The error with Miller on splits
+into S3's common-mode step (-0.027 nA), S1's (0.062 nA) and the differential
+rest (-0.009 nA).
 
 ## 3. Use
 
@@ -105,16 +118,22 @@ make demo
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`). The CI
-run above took 6.9 minutes of wall time on this machine's 8 cores and 49
-minutes of CPU time, against the plan's budget of 55 core-minutes for a run
-with its planted faults, which are not built yet.
+`make signoff` runs the whole sign-off, as CI does (`bash .ci/run`).
+`make layout` draws the core into build/layout, and `make layout-png`
+redraws its picture in doc/ (it needs Debian's xvfb and netpbm).
+`make crossings` and `make mismatch` run the longer sweeps outside CI, whose
+figures the design notes record. The `signoff run` of both configurations
+behind the table took 13.5 minutes of wall time on this machine's 8 cores
+and 93 minutes of CPU time. That is over the 70 core-minutes that the plan
+allows, because the extracted core makes each whole-cell transient slower.
+lin at tt alone took 251 s extracted, where the first cut's shorter
+schematic run took 120 s.
 
 The project needs `signoff`, the sign-off command on this machine (see
-`signoff help`), with ngspice 45, xschem and tclsh 8.6 with tcllib, and the
-SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the pending list
-(`signoff/pending`), which CI prints.
+`signoff help`), with ngspice 45, xschem, Magic, Netgen, KLayout and tclsh
+8.6 with tcllib, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the pending list (`signoff/pending`), which CI prints.
 
 ## 4. Repository
 
@@ -124,8 +143,9 @@ The files are laid out as follows.
 |---|---|
 | xschem/ | leaf schematics: kh_core, kh_src, kh_ota, kh_bias, kh_phase |
 | spice/ | kh_cell.spice, the whole cell |
+| layout/ | kh_core.tcl, the Magic script of the core, and its picture script |
 | benches/ | ngspice testbenches, the two-cell rig and the replica load |
-| tcl/ | measurements (best fit, crossings, loop gain, noise sum) and the post scripts |
-| tests/ | tcltest suites, with their inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tcl/ | measurements (best fit, crossings, power-up, loop gain, noise sum) and the post scripts |
+| tests/ | tcltest suites, their inputs in tests/cases/, the planted-fault patches in tests/faults/ |
+| signoff/ | both configurations, the locked limits, the pending list, and extra/ for the crossings and mismatch runs |
+| doc/ | design review, design notes and the layout picture |
