@@ -92,6 +92,15 @@ on the memory transistor at ff_hot. A standard-threshold diode over
 hot corners the window for both devices is only 145 to 170 mV, so both
 cannot keep 0.1 V.
 
+1.10 Slow settling of vcm after the ramp
+---------------------------------------
+
+vcm took about 7 us to settle after the supply ramp while it shared the vnc
+diode, and the held gates' common mode drifted with it, by about 1 mV within
+a hold phase. The attenuation testbench read this drift as injection error.
+With its own branch, vcm is within 0.2 mV of its final value 2.5 us after the
+ramp.
+
 2. Phase generator
 ==================
 
