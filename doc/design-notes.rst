@@ -282,6 +282,17 @@ Miller off the gate capacitance is about 0.9 pF, which makes about 5 nA of
 held current. With Miller on the same charge meets C_M and stays below
 0.2 nA. The row holds either way, so the coupling is left as drawn.
 
+4.7 Symmetry left open
+----------------------
+
+The clocks enter on the axis and are exactly mirrored. The X, Y, gate and
+drain buses come in p and n pairs at two heights and are not twisted, so the
+mirror symmetry is not exact there, and the C1 array's left-hand units are
+mirrored, which leaves its common centroid about 0.05 um off. The arrays have
+no dummy units. The offset row (0.57 nA sigma over 20 samples, extracted)
+shows no cost from either, but the systematic part of this asymmetry is not
+in the mismatch run and has not been measured on its own.
+
 5. Testbenches
 ==============
 
