@@ -218,8 +218,9 @@ Miller-on error is 0.025 to 0.031 nA at tt (atten bench).
 
 The amplifier's own bias chain (ibn into a long-L diode, then vbp and vbn)
 charges the large sink gates from microamps, so after a fast supply ramp the
-folding sinks stay off for about 2 us and X and Y sit near 0.8 V at
-ss_cold. After a 2 us ramp the cell's samples settle within 8 nA 4.0 us
+folding sinks stayed off for about 2 us and X and Y sat near 0.8 V at
+ss_cold (a hand run of the func deck with a 2 us ramp, on the netlists
+before the source and bias rework of section 1). After a 2 us ramp the cell's samples settle within 8 nA 4.0 us
 after the ramp at ss_cold and 3.0 us at tt and ss_hot (hand runs of the func
 deck with the ramp shortened, extracted). After the specified 10 us ramp
 the power-up time is 1.0 to 2.0 us. The lin and acq benches therefore take
