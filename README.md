@@ -124,7 +124,9 @@ redraws its picture in doc/ (it needs Debian's xvfb and netpbm).
 `make crossings` and `make mismatch` run the longer sweeps outside CI, whose
 figures the design notes record. The `signoff run` of both configurations
 behind the table took 13.5 minutes of wall time on this machine's 8 cores
-and 93 minutes of CPU time. That is over the 70 core-minutes that the plan
+and 93 minutes of CPU time, and the whole of `bash .ci/run` on commit
+fac4eed, in a fresh clone with an empty HOME, took 12.4 minutes of wall time
+and 87 minutes of CPU time. That is over the 70 core-minutes that the plan
 allows, because the extracted core makes each whole-cell transient slower.
 lin at tt alone took 251 s extracted, where the first cut's shorter
 schematic run took 120 s.
