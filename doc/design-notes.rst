@@ -34,8 +34,10 @@ to 0.3 V.
 The memory resistor went from 19.4 to 22 kOhm for noise (section 6), which
 lowered gm_eff and took acquisition at ss_hot from 306 to 367 ns with C1 at
 15 units (acq bench, ``signoff sim``). C1 is now 12 units of 53 fF, which
-gives 309 ns on the schematic and 322 ns extracted. S1 of four fingers costs
-about 4 ns against one finger. The time constant's spread from tt to ss_hot
+gave 309 ns on the schematic and 322 ns extracted (``signoff sim``), and
+313.6 and 326.2 ns once the amplifier's output capacitors were doubled for
+noise (section 6, run of section 8). S1 of four fingers costs about 4 ns
+against one finger. The time constant's spread from tt to ss_hot
 stays near 1.3, as the architecture expects.
 
 1.3 Bias mirror drift
@@ -143,7 +145,7 @@ phe_b was first taken from an inverter on phe, and lagged it by 0.21 to
 phe_b through a transmission gate of equal delay, then through equal
 drivers, with a weak cross-coupled pair between the outputs that holds back
 whichever edge moves first. The skew is 0.055 ns at worst over the corners
-and the crossings.
+and the crossings (phase bench, ``signoff sim``).
 
 2.6 Rise and fall imbalance
 ---------------------------
@@ -199,7 +201,8 @@ a shorter bias device and wider cascodes restore 60 dB.
 With the CMFB sensing Y, X floated in hold and S1's common-mode charge met
 only C3 and the gate's own capacitance. It stepped both gates by about
 1.5 mV, and gm_p - gm_n turned that into a held-current error of 1.07 nA
-with Miller on against 0.71 nA with it off. The CMFB now senses X, so in
+with Miller on against 0.71 nA with it off (atten bench, CI of the first
+whole circuit). The CMFB now senses X, so in
 hold it keeps the gates' common mode through C1 and S1's common-mode charge
 ends on C3. The pm bench breaks the common-mode loop at the sense inputs on
 X.
@@ -211,7 +214,8 @@ S3 opens while S1 still ties the gate to the diode, so its charge is left
 across C1 on the X side. Once S1 opens, the CMFB returns X and moves the
 gates by that step. S3 and S4 are now two fingers, each with a one-finger
 dummy on X driven by phe_b. With the matched phe_b the S3 part of the
-Miller-on error is 0.025 to 0.031 nA at tt (atten bench).
+Miller-on error is 0.024 to 0.033 nA at tt (atten bench, extracted, in the
+run behind the README and the hand runs of section 5.8).
 
 3.7 Start-up of the amplifier bias
 ----------------------------------
@@ -220,12 +224,12 @@ The amplifier's own bias chain (ibn into a long-L diode, then vbp and vbn)
 charges the large sink gates from microamps, so after a fast supply ramp the
 folding sinks stayed off for about 2 us and X and Y sat near 0.8 V at
 ss_cold (a hand run of the func deck with a 2 us ramp, on the netlists
-before the source and bias rework of section 1). After a 2 us ramp the cell's samples settle within 8 nA 4.0 us
-after the ramp at ss_cold and 3.0 us at tt and ss_hot (hand runs of the func
-deck with the ramp shortened, extracted). After the specified 10 us ramp
-the power-up time is 1.0 to 2.0 us. The lin and acq benches therefore take
-their first sample 4 us after their 2 us ramp, and atten and offset, which
-run at tt, read 4 us after it.
+before the source and bias rework of section 1). After a 2 us ramp the
+cell's samples settle within 8 nA 4.0 us after the ramp at ss_cold and 3.0
+us at tt and ss_hot (hand runs of the func deck with the ramp shortened,
+extracted). After the specified 10 us ramp the power-up time is 1.0 to 2.0
+us. The lin and acq benches therefore take their first sample 4 us after
+their 2 us ramp, and atten and offset, which run at tt, read 4 us after it.
 
 4. Core layout
 ==============
