@@ -95,7 +95,7 @@ hot corners the window for both devices is only 145 to 170 mV, so both
 cannot keep 0.1 V.
 
 1.10 Slow settling of vcm after the ramp
----------------------------------------
+----------------------------------------
 
 vcm took about 7 us to settle after the supply ramp while it shared the vnc
 diode, and the held gates' common mode drifted with it, by about 1 mV within
