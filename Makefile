@@ -39,7 +39,7 @@ build/sub/%.spice: build/xschem/%.spice
 # Tests and runs
 # ------------------------------------------------------------------------------
 
-test:
+test: model
 	tclsh tests/all.tcl
 
 # Two cells sampling and holding at tt: input against held current.
@@ -84,3 +84,25 @@ layout-png: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/kh_core_png.tcl
 	pamscale -width 480 build/layout/kh_core.pnm | pnmtopng -compression 9 > doc/kh_core_layout.png
 	@test -s doc/kh_core_layout.png || { echo "kh_core_layout.png was not written"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+
+MODEL_SOURCES := $(sort $(wildcard model/*.sv))
+
+.PHONY: model
+
+model: build/model/kh_model_tb
+
+# One build job. gcc 12 can miscompile under -march=native, so the compiler
+# flags are cleared to keep any from the environment out of the build. The
+# package is named after the file and its class after the cell, hence no
+# DECLFILENAME.
+build/model/kh_model_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	@rm -f $@
+	CXXFLAGS= CPPFLAGS= verilator --binary -Wall -Wno-DECLFILENAME \
+	    -j 1 --build-jobs 1 --top-module kh_model_tb \
+	    --Mdir build/model/obj -o $(CURDIR)/$@ $(MODEL_SOURCES)
+	@test -x $@ || { echo "kh_model_tb was not built"; exit 1; }

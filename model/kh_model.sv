@@ -1,0 +1,264 @@
+// ------------------------------------------------------------------------------
+// kh_model.sv  real-number model of the kernelhold cell
+// ------------------------------------------------------------------------------
+
+package kh_model;
+
+  typedef string words_t[$];
+  typedef real   coefficients_t[$];
+
+  // ----------------------------------------------------------------------------
+  // Parameter file helpers
+  // ----------------------------------------------------------------------------
+
+  function automatic words_t split(string line);
+    words_t words;
+    string  word = "";
+    byte    character;
+
+    for (int k = 0; k < line.len(); k++) begin
+      character = line.getc(k);
+      if (character == " " || character == "\t" || character == "\n" || character == "\r") begin
+        if (word.len() > 0) words.push_back(word);
+        word = "";
+      end else begin
+        word = {word, string'(character)};
+      end
+    end
+    if (word.len() > 0) words.push_back(word);
+    return words;
+  endfunction
+
+  function automatic string concat(words_t words);
+    string text = "";
+
+    foreach (words[k]) text = k == 0 ? words[k] : {text, " ", words[k]};
+    return text;
+  endfunction
+
+  function automatic bit is_digit(byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // Plain decimal or exponent form only. atoreal() alone would read "1.5x"
+  // as 1.5 and "abc" as 0, so the text is checked first.
+  function automatic real number(string text, string where);
+    int  k        = 0;
+    int  digits   = 0;
+    int  exponent = 0;
+    real value;
+
+    if (k < text.len() && (text.getc(k) == "+" || text.getc(k) == "-")) k++;
+    while (k < text.len() && is_digit(text.getc(k))) begin
+      k++;
+      digits++;
+    end
+    if (k < text.len() && text.getc(k) == ".") begin
+      k++;
+      while (k < text.len() && is_digit(text.getc(k))) begin
+        k++;
+        digits++;
+      end
+    end
+    if (digits > 0 && k < text.len() && (text.getc(k) == "e" || text.getc(k) == "E")) begin
+      k++;
+      if (k < text.len() && (text.getc(k) == "+" || text.getc(k) == "-")) k++;
+      while (k < text.len() && is_digit(text.getc(k))) begin
+        k++;
+        exponent++;
+      end
+      if (exponent == 0) digits = 0;
+    end
+    if (digits == 0 || k != text.len()) $fatal(1, "%s: '%s' is not a number", where, text);
+
+    value = text.atoreal();
+    if (value != value || value > 1.0e300 || value < -1.0e300)
+      $fatal(1, "%s: '%s' is not a finite number", where, text);
+    return value;
+  endfunction
+
+  function automatic coefficients_t coefficients(words_t words, string where);
+    coefficients_t values;
+
+    if (words.size() < 3 || words.size() > 10)
+      $fatal(1, "%s: poly %s needs 1 to 8 coefficients, not %0d", where, words[1], words.size() - 2);
+    for (int k = 2; k < words.size(); k++) values.push_back(number(words[k], where));
+    return values;
+  endfunction
+
+  // Coefficients in ascending powers of x.
+  function automatic real poly(coefficients_t c, real x);
+    real sum = 0.0;
+
+    for (int k = c.size() - 1; k >= 0; k--) sum = sum * x + c[k];
+    return sum;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Cell
+  // ----------------------------------------------------------------------------
+
+  class kh_cell;
+
+    // Corner parameters
+    string         corner;
+    real           tau_ns;
+    real           sample_ns;
+    real           a_dm;
+    real           c1_ff;
+    real           c3_ff;
+    real           co1_ff;
+    real           co2_ff;
+    real           cg_ff;
+    coefficients_t gm_p_us;
+    coefficients_t gm_n_us;
+    coefficients_t dq_fc;
+    coefficients_t dvcm_on_uv;
+    coefficients_t dvcm_off_uv;
+    coefficients_t gain;
+
+    // Static pin and state
+    bit            men;
+    real           c_m_ff;
+    real           i_s;
+
+    function new(string path, bit enable);
+      men = enable;
+      load(path);
+
+      // Hold capacitance with Miller on, equation (7) in section IV.B of "A Fully
+      // Differential CMOS Current Memory Cell for Space-Embedded Analog-to-Digital
+      // Converters". Its journal has withdrawn that article. The technique itself
+      // is from "Precise CMOS Current Sample/Hold Circuits Using Differential
+      // Clock Feedthrough Attenuation Techniques" (IEEE JSSC, 1995).
+      c_m_ff = cg_ff + c1_ff + c3_ff;
+      if (men)
+        c_m_ff += ((a_dm / 2.0) * c3_ff - c1_ff)
+                / (co1_ff + c1_ff + (1.0 + a_dm / 2.0) * co2_ff) * c1_ff;
+      if (!(c_m_ff > 0.0 && c_m_ff < 1.0e300))
+        $fatal(1, "%s: hold capacitance %g fF with men %0d is not positive", path, c_m_ff, men);
+
+      i_s = 0.0;
+    endfunction
+
+    function string summary();
+      return $sformatf("corner %s, men %0d, C_M %.3f fF", corner, men, c_m_ff);
+    endfunction
+
+    // One sample and hold, currents in nA.
+    function real sample(real i_in);
+      real x;
+      real gm_p;
+      real gm_n;
+      real dv_dm;
+      real dv_cm;
+      real e_dm;
+      real e_cm;
+
+      // Settling
+      i_s = i_in + (i_s - i_in) * $exp(-sample_ns / tau_ns);
+      x   = i_s / 1000.0;
+
+      // Transconductance at the held current
+      gm_p = poly(gm_p_us, x);
+      gm_n = poly(gm_n_us, x);
+
+      // Differential injection, equation (4) of the same article
+      dv_dm = poly(dq_fc, x) / (2.0 * c_m_ff);
+      e_dm  = (gm_p + gm_n) / 2.0 * dv_dm * 1000.0;
+
+      // Common-mode step through the gm difference
+      dv_cm = men ? poly(dvcm_on_uv, x) : poly(dvcm_off_uv, x);
+      e_cm  = (gm_p - gm_n) * dv_cm / 1000.0;
+
+      return poly(gain, x) * (i_s + e_dm + e_cm);
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Parameter file
+    // --------------------------------------------------------------------------
+
+    function void load(string path);
+      string  keys[15] = '{"corner", "tau_ns", "sample_ns", "a_dm", "c1_ff", "c3_ff",
+                           "co1_ff", "co2_ff", "cg_ff", "gm_p_us", "gm_n_us", "dq_fc",
+                           "dvcm_on_uv", "dvcm_off_uv", "gain"};
+      bit     seen[string];
+      int     file;
+      int     line_number = 0;
+      bit     ended       = 0;
+      string  line;
+      string  where;
+      string  key;
+      words_t words;
+
+      file = $fopen(path, "r");
+      if (file == 0) $fatal(1, "%s: missing or unreadable", path);
+
+      while ($fgets(line, file) != 0) begin
+        line_number++;
+        where = $sformatf("%s, line %0d", path, line_number);
+        words = split(line);
+
+        // Title line
+        if (line_number == 1) begin
+          if (concat(words) != "# kernelhold model parameters")
+            $fatal(1, "%s: not a kernelhold parameter file", path);
+          continue;
+        end
+
+        if (words.size() == 0 || words[0].getc(0) == "#") continue;
+        if (ended) $fatal(1, "%s: text after the end line", where);
+        if (words[0] == "end") begin
+          if (words.size() != 1) $fatal(1, "%s: text after 'end'", where);
+          ended = 1;
+          continue;
+        end
+
+        // Polynomials
+        if (words[0] == "poly") begin
+          key = words.size() > 1 ? words[1] : "";
+          case (key)
+            "gm_p_us":     gm_p_us     = coefficients(words, where);
+            "gm_n_us":     gm_n_us     = coefficients(words, where);
+            "dq_fc":       dq_fc       = coefficients(words, where);
+            "dvcm_on_uv":  dvcm_on_uv  = coefficients(words, where);
+            "dvcm_off_uv": dvcm_off_uv = coefficients(words, where);
+            "gain":        gain        = coefficients(words, where);
+            default:       $fatal(1, "%s: no polynomial named '%s'", where, key);
+          endcase
+
+        // Scalars
+        end else begin
+          key = words[0];
+          if (words.size() != 2) $fatal(1, "%s: %s takes exactly one value", where, key);
+          case (key)
+            "corner":    corner    = words[1];
+            "tau_ns":    tau_ns    = number(words[1], where);
+            "sample_ns": sample_ns = number(words[1], where);
+            "a_dm":      a_dm      = number(words[1], where);
+            "c1_ff":     c1_ff     = number(words[1], where);
+            "c3_ff":     c3_ff     = number(words[1], where);
+            "co1_ff":    co1_ff    = number(words[1], where);
+            "co2_ff":    co2_ff    = number(words[1], where);
+            "cg_ff":     cg_ff     = number(words[1], where);
+            default:     $fatal(1, "%s: unknown key '%s'", where, key);
+          endcase
+        end
+
+        if (seen.exists(key)) $fatal(1, "%s: %s given twice", where, key);
+        seen[key] = 1;
+      end
+      $fclose(file);
+
+      // Completeness
+      if (line_number == 0) $fatal(1, "%s: empty", path);
+      if (!ended) $fatal(1, "%s: truncated, no end line", path);
+      foreach (keys[k])
+        if (!seen.exists(keys[k])) $fatal(1, "%s: %s is missing", path, keys[k]);
+      if (!(tau_ns > 0.0)) $fatal(1, "%s: tau_ns %g is not positive", path, tau_ns);
+      if (!(sample_ns > 0.0)) $fatal(1, "%s: sample_ns %g is not positive", path, sample_ns);
+    endfunction
+
+  endclass
+
+endpackage
