@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch clean
+.PHONY: all netlist test demo signoff crossings mismatch sine clean
 
 all: netlist test
 
@@ -59,6 +59,10 @@ crossings: netlist layout
 
 mismatch: netlist layout
 	signoff sim signoff/extra/mismatch.toml lin atten -j $(JOBS)
+
+# Sixteen held samples of a full-scale sine near 470 kHz, at tt only.
+sine: netlist layout
+	signoff sim signoff/extra/sine.toml sine --corner tt
 
 clean:
 	rm -rf build
