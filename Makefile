@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch sine clean
+.PHONY: all netlist test demo signoff crossings mismatch sine plots clean
 
 all: netlist test
 
@@ -88,3 +88,17 @@ layout-png: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/kh_core_png.tcl
 	pamscale -width 480 build/layout/kh_core.pnm | pnmtopng -compression 9 > doc/kh_core_layout.png
 	@test -s doc/kh_core_layout.png || { echo "kh_core_layout.png was not written"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# Drawn from a finished signoff run folder into doc/, with captions in
+# doc/plots.txt. The model writes its sine table in the same run. Needs
+# Debian's gnuplot-nox.
+RUN        ?= build/signoff/kernelhold
+MODEL_SINE ?= $(RUN)/spec/model/tt/model_sine.dat
+PLOTS      ?= held_error acquisition noise model_sine
+
+plots:
+	tclsh tcl/plots.tcl $(RUN) $(MODEL_SINE) $(PLOTS)
