@@ -84,13 +84,13 @@ test plots-lin-corner {a corner without its lin table stops the held-error plot}
 }
 
 test plots-model-truncated {a model table with no end line fails} -body {
-    plots::model_sine [file join $cases model_sine_truncated.dat]
+    plots::model_sine [file join $cases plots_sine_truncated.dat]
 } -returnCodes error -match glob -result {*truncated*}
 
 test plots-model-garbled {a garbled model table fails} -body {
-    plots::model_sine [file join $cases model_sine_garbled.dat]
+    plots::model_sine [file join $cases plots_sine_garbled.dat]
 } -returnCodes error -match glob -result {*not a number*}
 
 test plots-model-short {a complete table of four samples is not the 4096-point sine} -body {
-    plots::model_sine [file join $cases model_sine_short.dat]
+    plots::model_sine [file join $cases plots_sine_short.dat]
 } -returnCodes error -match glob -result {*4 samples, not 4096}
