@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch clean
+.PHONY: all netlist test demo signoff crossings mismatch sine plots clean
 
 all: netlist test
 
@@ -60,6 +60,10 @@ crossings: netlist layout
 mismatch: netlist layout
 	signoff sim signoff/extra/mismatch.toml lin atten -j $(JOBS)
 
+# Sixteen held samples of a full-scale sine near 470 kHz, at tt only.
+sine: netlist layout
+	signoff sim signoff/extra/sine.toml sine --corner tt
+
 clean:
 	rm -rf build
 
@@ -106,3 +110,17 @@ build/model/kh_model_tb: $(MODEL_SOURCES)
 	    -j 1 --build-jobs 1 --top-module kh_model_tb \
 	    --Mdir build/model/obj -o $(CURDIR)/$@ $(MODEL_SOURCES)
 	@test -x $@ || { echo "kh_model_tb was not built"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# Drawn from a finished signoff run folder into doc/, with captions in
+# doc/plots.txt. The model writes its sine table in the same run. Needs
+# Debian's gnuplot-nox.
+RUN        ?= build/signoff/kernelhold
+MODEL_SINE ?= $(RUN)/spec/model/tt/model_sine.dat
+PLOTS      ?= held_error acquisition noise model_sine
+
+plots:
+	tclsh tcl/plots.tcl $(RUN) $(MODEL_SINE) $(PLOTS)
