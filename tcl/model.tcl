@@ -1,0 +1,397 @@
+# ------------------------------------------------------------------------------
+# model.tcl  model parameters from block runs, then the model
+# ------------------------------------------------------------------------------
+
+package require math::linearalgebra
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {table bestfit settle spectrum} {
+    source [file join $root tcl $library.tcl]
+}
+
+# SPICE_USERINIT_DIR holds the kit's start-up lines (ngbehavior=hsa), without
+# which the multi-finger devices are read with other widths.
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SPICE_USERINIT_DIR} {
+    if {![info exists env($name)]} {
+        error "model: $name is not set"
+    }
+}
+set folder  $env(SIGNOFF_DIR)
+set corner  $env(SIGNOFF_CORNER)
+set binary  [file join $root build model kh_model_tb]
+if {![file executable $binary]} {
+    error "model: $binary is missing, run make model"
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# Project includes are copied in, because ngspice reads a relative include
+# from the including file's folder. Other includes stay as written.
+proc expand {path} {
+    set channel [open [file join $::root $path] r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+(\S+)} $line -> name]
+            && [file pathtype $name] eq "relative"
+            && [file exists [file join $::root $name]]} {
+            lappend lines [expand $name]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines "\n"]
+}
+
+proc deck {name title body} {
+    set path [file join $::folder $name.sp]
+    set channel [open $path w]
+    puts $channel "kernelhold model: $title"
+    puts $channel ".include $::env(SIGNOFF_HEADER)"
+    puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+}
+
+# Any error line voids the run, as it would in a testbench of its own.
+proc simulate {name} {
+    set log [file join $::folder $name.log]
+    cd $::folder
+    if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
+        error "model: ngspice failed on $name ($message), see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {no such vector} {not available}} {
+        if {[regexp -line -- $pattern $text line]} {
+            error "model: $name: '[string trim $line]', see $log"
+        }
+    }
+}
+
+proc sibling {name} {
+    return [file join $::folder $name]
+}
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+# Least-squares polynomial, coefficients in ascending powers.
+proc polyfit {xs ys degree} {
+    if {[llength $xs] <= $degree} {
+        error "model: [llength $xs] points for a degree $degree fit"
+    }
+    set matrix {}
+    foreach x $xs {
+        set row {}
+        for {set k 0} {$k <= $degree} {incr k} {
+            lappend row [expr {$x ** $k}]
+        }
+        lappend matrix $row
+    }
+    return [math::linearalgebra::leastSquaresSVD $matrix $ys]
+}
+
+proc polyval {coefficients x} {
+    set sum 0.0
+    foreach c [lreverse $coefficients] {
+        set sum [expr {$sum * $x + $c}]
+    }
+    return $sum
+}
+
+proc polyslope {coefficients x} {
+    set sum 0.0
+    set k 0
+    foreach c $coefficients {
+        if {$k > 0} {
+            set sum [expr {$sum + $k * $c * $x ** ($k - 1)}]
+        }
+        incr k
+    }
+    return $sum
+}
+
+proc worstmisfit {xs ys coefficients} {
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - [polyval $coefficients $x]))}]
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------------
+# Sampling: gm of each side and the time constant
+# ------------------------------------------------------------------------------
+
+deck sample "sampling gate voltages and step" [expand benches/model_sample.spice]
+simulate sample
+lassign [table::wave [sibling sample.dat] 2] levels gatep gaten
+if {[llength $levels] != 17} {
+    error "model: [llength $levels] sampling levels, not 17"
+}
+
+# Each side takes half the differential input, so gm = 0.5 uA / dV per uA.
+set fitp [polyfit $levels $gatep 4]
+set fitn [polyfit $levels $gaten 4]
+set gmp {}
+set gmn {}
+foreach x $levels {
+    lappend gmp [expr {0.5 / [polyslope $fitp $x]}]
+    lappend gmn [expr {-0.5 / [polyslope $fitn $x]}]
+}
+set gm_p_us [polyfit $levels $gmp 3]
+set gm_n_us [polyfit $levels $gmn 3]
+foreach value [concat $gmp $gmn] {
+    if {$value <= 0.0} {
+        error "model: a gate voltage does not rise with its side's current"
+    }
+}
+
+lassign [table::wave [sibling step.dat] 1] times source
+set times [lmap time $times {expr {$time * 1e9}}]
+set final [lindex $source end]
+set scale [expr {($final - [lindex $source 0]) / 8000.0}]
+if {$scale <= 0.0} {
+    error "model: the source difference did not follow the step"
+}
+set tau_ns [settle::constant $times $source $final [expr {16.0 * $scale}] \
+    [expr {800.0 * $scale}] 12.5]
+
+# ------------------------------------------------------------------------------
+# Hold: delivered current, capacitances and amplifier gain
+# ------------------------------------------------------------------------------
+
+set channel [open [sibling forcing.spice] w]
+puts $channel "* gate voltages of the sampling run, against the input level"
+foreach side {p n} trace [list $gatep $gaten] {
+    set pairs {}
+    foreach x $levels value $trace {
+        lappend pairs $x $value
+    }
+    puts $channel "bforce$side force$side 0 v = pwl(v(level), [join $pairs {, }])"
+}
+close $channel
+
+deck hold "held transfer, capacitances and gain" [expand benches/model_hold.spice]
+simulate hold
+lassign [table::wave [sibling hold.dat] 1] held delivered
+set delivered [lmap value $delivered {expr {$value * 1e9}}]
+
+# delivered = x (gain) + offset, where the offset is left out of the model
+set matrix {}
+foreach x $held {
+    lappend matrix [list 1.0 [expr {1000.0 * $x}] [expr {1000.0 * $x ** 2}] [expr {1000.0 * $x ** 3}]]
+}
+set solved [math::linearalgebra::leastSquaresSVD $matrix $delivered]
+set gain [lrange $solved 1 end]
+if {[polyval $gain 0.0] < 0.9 || [polyval $gain 0.0] > 1.1} {
+    error "model: held gain [polyval $gain 0.0] is outside 0.9 to 1.1"
+}
+
+# Half-circuit KCL at the gate and at X for injections at the gate, X and Y.
+# Unknowns C1 C3 Cg Co1 Co2 (fF) and Gg Gx Gxy (nS). The gate's forcing
+# resistor carries the rest of the gate current.
+set forcing 1e9
+set matrix {}
+set right {}
+foreach place {1 2 3} {
+    set rows [table::wave [sibling ac_$place.dat] 6]
+    lassign $rows frequencies gr gi xr xi yr yi
+    foreach f $frequencies gr $gr gi $gi xr $xr xi $xi yr $yr yi $yi {
+        set w [expr {2.0 * acos(-1.0) * $f * 1e-15}]
+        set gx_r [expr {$gr - $xr}]
+        set gx_i [expr {$gi - $xi}]
+        set gy_r [expr {$gr - $yr}]
+        set gy_i [expr {$gi - $yi}]
+        set xy_r [expr {$xr - $yr}]
+        set xy_i [expr {$xi - $yi}]
+        set atgate [expr {$place == 1 ? 1.0 : 0.0}]
+        set atx [expr {$place == 2 ? 1.0 : 0.0}]
+        lappend matrix [list [expr {-$w * $gx_i}] [expr {-$w * $gy_i}] [expr {-$w * $gi}] 0 0 \
+            [expr {1e-9 * $gr}] 0 0]
+        lappend right [expr {$atgate - $gr / $forcing}]
+        lappend matrix [list [expr {$w * $gx_r}] [expr {$w * $gy_r}] [expr {$w * $gr}] 0 0 \
+            [expr {1e-9 * $gi}] 0 0]
+        lappend right [expr {-$gi / $forcing}]
+        lappend matrix [list [expr {$w * $gx_i}] 0 0 [expr {-$w * $xi}] [expr {-$w * $xy_i}] \
+            0 [expr {1e-9 * $xr}] [expr {1e-9 * $xy_r}]]
+        lappend right $atx
+        lappend matrix [list [expr {-$w * $gx_r}] 0 0 [expr {$w * $xr}] [expr {$w * $xy_r}] \
+            0 [expr {1e-9 * $xi}] [expr {1e-9 * $xy_i}]]
+        lappend right 0.0
+    }
+}
+if {[llength $right] != 36} {
+    error "model: [llength $right] AC equations, not 36"
+}
+set solved [math::linearalgebra::leastSquaresSVD $matrix $right]
+lassign $solved c1_ff c3_ff cg_ff co1_ff co2_ff
+set residual [math::linearalgebra::sub [math::linearalgebra::matmul $matrix $solved] $right]
+set misfit [expr {[math::linearalgebra::norm $residual] / [math::linearalgebra::norm $right]}]
+if {$misfit > 0.01} {
+    error "model: capacitance fit leaves [format %.3g $misfit] of the injected current"
+}
+foreach name {c1_ff c3_ff cg_ff co2_ff} {
+    if {[set $name] <= 0.0} {
+        error "model: fitted $name [set $name] is not positive"
+    }
+}
+
+lassign [table::wave [sibling ac_gain.dat] 2] -> gainr -> gaini
+set a_dm [expr {-[lindex $gainr 0]}]
+if {$a_dm < 10.0} {
+    error "model: amplifier gain $a_dm in hold"
+}
+
+# ------------------------------------------------------------------------------
+# Hold phase: gate steps with Miller on and off
+# ------------------------------------------------------------------------------
+
+deck inject "gate steps of one hold phase" [expand benches/model_inject.spice]
+simulate inject
+set columns {men level_ua gatep_v gaten_v stepp_uv stepn_uv s1_open_ns s1_close_ns}
+set rows [table::read [sibling inject.dat] model_inject $columns]
+set on {}
+set off {}
+foreach row $rows {
+    lassign $row men x - - stepp stepn opens closes
+    if {$men} {
+        lappend on [list $x $stepp $stepn]
+    } else {
+        lappend off [list $x $stepp $stepn]
+    }
+    lappend windows [expr {1000.0 - ($closes - $opens)}]
+}
+if {[llength $on] < 5 || [llength $off] < 5} {
+    error "model: [llength $on] Miller-on and [llength $off] Miller-off levels"
+}
+set sample_ns [expr {[tcl::mathfunc::min {*}$windows]}]
+
+# Miller off, the gate sees C1 + C3 + Cg, so the charge is 2 C_off dv.
+set c_off [expr {$c1_ff + $c3_ff + $cg_ff}]
+set xs [lmap row $off {lindex $row 0}]
+set dq [lmap row $off {expr {2.0 * $c_off * ([lindex $row 1] - [lindex $row 2]) * 1e-6}}]
+set cmoff [lmap row $off {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
+set dq_fc [polyfit $xs $dq 3]
+set dvcm_off_uv [polyfit $xs $cmoff 4]
+set xs [lmap row $on {lindex $row 0}]
+set cmon [lmap row $on {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
+set dmon [lmap row $on {expr {[lindex $row 1] - [lindex $row 2]}}]
+set dvcm_on_uv [polyfit $xs $cmon 4]
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+set params [sibling params.txt]
+set channel [open $params w]
+puts $channel "# kernelhold model parameters"
+puts $channel [format "%-12s %s" corner $corner]
+foreach name {tau_ns sample_ns a_dm c1_ff c3_ff co1_ff co2_ff cg_ff} {
+    puts $channel [format "%-12s %.9g" $name [set $name]]
+}
+foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv gain} {
+    puts $channel [format "poly %-12s %s" $name [lmap value [set $name] {format %.9g $value}]]
+}
+puts $channel "end"
+close $channel
+
+proc model {men mode} {
+    set out [sibling model_${mode}_men$men.dat]
+    set log [sibling model_${mode}_men$men.log]
+    if {[catch {exec $::binary +params=$::params +men=$men +mode=$mode +out=$out > $log 2>@1} message]} {
+        error "model: the model failed on $mode with men $men ($message), see $log"
+    }
+    return $out
+}
+
+set columns {index in_na out_na}
+set sweep [table::read [model 1 sweep] model_sweep $columns]
+if {[llength $sweep] != 1025} {
+    error "model: [llength $sweep] sweep points, not 1025"
+}
+set inputs [table::column $sweep $columns in_na]
+set outputs [table::column $sweep $columns out_na]
+lassign [bestfit::worst $inputs $outputs] sig_err - model_gain
+
+set offsweep [table::read [model 0 sweep] model_sweep $columns]
+lassign [bestfit::worst [table::column $offsweep $columns in_na] \
+    [table::column $offsweep $columns out_na]] sig_err_off
+
+set sine [model 1 sine]
+file copy -force $sine [sibling model_sine.dat]
+set sfdr [spectrum::sfdr $sine]
+
+set c_m [expr {$cg_ff + $c1_ff + $c3_ff + (($a_dm / 2.0) * $c3_ff - $c1_ff)
+    / ($co1_ff + $c1_ff + (1.0 + $a_dm / 2.0) * $co2_ff) * $c1_ff}]
+
+puts [format "sig_err_na = %.4f" $sig_err]
+puts [format "sfdr_db = %.2f" $sfdr]
+puts [format "gain = %.6f" $model_gain]
+puts [format "sig_err_off_na = %.4f" $sig_err_off]
+puts [format "tau_ns = %.2f" $tau_ns]
+puts [format "sample_ns = %.1f" $sample_ns]
+puts [format "a_dm = %.1f" $a_dm]
+puts [format "c1_ff = %.1f" $c1_ff]
+puts [format "c3_ff = %.1f" $c3_ff]
+puts [format "cg_ff = %.1f" $cg_ff]
+puts [format "co1_ff = %.1f" $co1_ff]
+puts [format "co2_ff = %.3f" $co2_ff]
+puts [format "c_m_pf = %.2f" [expr {$c_m / 1000.0}]]
+puts [format "attenuation = %.1f" [expr {$c_m / $c_off}]]
+
+# ------------------------------------------------------------------------------
+# Transistor sweep at typical, as lin takes it
+# ------------------------------------------------------------------------------
+
+if {$corner ne "tt"} {
+    exit 0
+}
+
+set body {}
+foreach line [split [expand benches/lin.sp] "\n"] {
+    if {[regexp {^\.include\s+build/sub/} $line]} {
+        continue
+    }
+    lappend body $line
+}
+set body [join [lrange $body 1 end] "\n"]
+regsub {\n\.end\s*$} $body "" body
+deck lin "17-level transistor sweep" $body
+simulate lin
+
+set columns {level in_na out_na t_ns gate_v vdd_v}
+set transistor [table::read [sibling lin.dat] lin $columns]
+set tin [table::column $transistor $columns in_na]
+set tout [table::column $transistor $columns out_na]
+lassign [bestfit::check $transistor $columns] - - tslope tintercept
+
+# The 17 levels lie on the 1025-point sweep, every 64th point.
+set min {}
+set mout {}
+foreach x $tin {
+    set index [expr {round(($x + 4000.0) / 7.8125)}]
+    set row [lindex $sweep $index]
+    if {abs([lindex $row 1] - $x) > 1e-6} {
+        error "model: level $x nA is not on the model's sweep"
+    }
+    lappend min [lindex $row 1]
+    lappend mout [lindex $row 2]
+}
+lassign [bestfit::line $min $mout] mslope mintercept
+set agree 0.0
+foreach x $tin y $tout modelled $mout {
+    set transistorDeviation [expr {$y - $tintercept - $tslope * $x}]
+    set modelDeviation [expr {$modelled - $mintercept - $mslope * $x}]
+    set agree [expr {max($agree, abs($modelDeviation - $transistorDeviation))}]
+}
+lassign [bestfit::worst $tin $tout] transistorError
+puts [format "agree_na = %.4f" $agree]
+puts [format "transistor_sig_err_na = %.4f" $transistorError]
