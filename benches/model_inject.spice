@@ -45,7 +45,7 @@ foreach men 1 0
   end
   foreach x -4 -3 -2 -1 0 1 2 3 4
     alter vlevel dc = $x
-    tran 0.2n 545n 0 2n
+    tran 0.2n 600n 0 2n
     let middle = v(vdd)[0] / 2
     meas tran opens when v(xa.phs_b)=middle rise=1 > /dev/null
     meas tran closes when v(xa.phs_b)=middle fall=1 td=500n > /dev/null

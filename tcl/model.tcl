@@ -5,9 +5,10 @@
 package require math::linearalgebra
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {table bestfit settle spectrum} {
+foreach library {table bestfit settle spectrum modelfit} {
     source [file join $root tcl $library.tcl]
 }
+namespace import modelfit::*
 
 # SPICE_USERINIT_DIR holds the kit's start-up lines (ngbehavior=hsa), without
 # which the multi-finger devices are read with other widths.
@@ -79,54 +80,6 @@ proc sibling {name} {
 }
 
 # ------------------------------------------------------------------------------
-# Fits
-# ------------------------------------------------------------------------------
-
-# Least-squares polynomial, coefficients in ascending powers.
-proc polyfit {xs ys degree} {
-    if {[llength $xs] <= $degree} {
-        error "model: [llength $xs] points for a degree $degree fit"
-    }
-    set matrix {}
-    foreach x $xs {
-        set row {}
-        for {set k 0} {$k <= $degree} {incr k} {
-            lappend row [expr {$x ** $k}]
-        }
-        lappend matrix $row
-    }
-    return [math::linearalgebra::leastSquaresSVD $matrix $ys]
-}
-
-proc polyval {coefficients x} {
-    set sum 0.0
-    foreach c [lreverse $coefficients] {
-        set sum [expr {$sum * $x + $c}]
-    }
-    return $sum
-}
-
-proc polyslope {coefficients x} {
-    set sum 0.0
-    set k 0
-    foreach c $coefficients {
-        if {$k > 0} {
-            set sum [expr {$sum + $k * $c * $x ** ($k - 1)}]
-        }
-        incr k
-    }
-    return $sum
-}
-
-proc worstmisfit {xs ys coefficients} {
-    set worst 0.0
-    foreach x $xs y $ys {
-        set worst [expr {max($worst, abs($y - [polyval $coefficients $x]))}]
-    }
-    return $worst
-}
-
-# ------------------------------------------------------------------------------
 # Sampling: gm of each side and the time constant
 # ------------------------------------------------------------------------------
 
@@ -195,48 +148,21 @@ if {[polyval $gain 0.0] < 0.9 || [polyval $gain 0.0] > 1.1} {
     error "model: held gain [polyval $gain 0.0] is outside 0.9 to 1.1"
 }
 
-# Half-circuit KCL at the gate and at X for injections at the gate, X and Y.
-# Unknowns C1 C3 Cg Co1 Co2 (fF) and Gg Gx Gxy (nS). The gate's forcing
-# resistor carries the rest of the gate current.
-set forcing 1e9
-set matrix {}
-set right {}
+# Capacitances from the gate, X and Y injections, with the gate forced
+# through 1 GOhm
+set rows {}
 foreach place {1 2 3} {
-    set rows [table::wave [sibling ac_$place.dat] 6]
-    lassign $rows frequencies gr gi xr xi yr yi
+    lassign [table::wave [sibling ac_$place.dat] 6] frequencies gr gi xr xi yr yi
     foreach f $frequencies gr $gr gi $gi xr $xr xi $xi yr $yr yi $yi {
-        set w [expr {2.0 * acos(-1.0) * $f * 1e-15}]
-        set gx_r [expr {$gr - $xr}]
-        set gx_i [expr {$gi - $xi}]
-        set gy_r [expr {$gr - $yr}]
-        set gy_i [expr {$gi - $yi}]
-        set xy_r [expr {$xr - $yr}]
-        set xy_i [expr {$xi - $yi}]
-        set atgate [expr {$place == 1 ? 1.0 : 0.0}]
-        set atx [expr {$place == 2 ? 1.0 : 0.0}]
-        lappend matrix [list [expr {-$w * $gx_i}] [expr {-$w * $gy_i}] [expr {-$w * $gi}] 0 0 \
-            [expr {1e-9 * $gr}] 0 0]
-        lappend right [expr {$atgate - $gr / $forcing}]
-        lappend matrix [list [expr {$w * $gx_r}] [expr {$w * $gy_r}] [expr {$w * $gr}] 0 0 \
-            [expr {1e-9 * $gi}] 0 0]
-        lappend right [expr {-$gi / $forcing}]
-        lappend matrix [list [expr {$w * $gx_i}] 0 0 [expr {-$w * $xi}] [expr {-$w * $xy_i}] \
-            0 [expr {1e-9 * $xr}] [expr {1e-9 * $xy_r}]]
-        lappend right $atx
-        lappend matrix [list [expr {-$w * $gx_r}] 0 0 [expr {$w * $xr}] [expr {$w * $xy_r}] \
-            0 [expr {1e-9 * $xi}] [expr {1e-9 * $xy_i}]]
-        lappend right 0.0
+        lappend rows [list $place $f $gr $gi $xr $xi $yr $yi]
     }
 }
-if {[llength $right] != 36} {
-    error "model: [llength $right] AC equations, not 36"
+set fitted [capacitances $rows 1e9]
+if {[dict get $fitted misfit] > 0.01} {
+    error "model: capacitance fit leaves [format %.3g [dict get $fitted misfit]] of the injected current"
 }
-set solved [math::linearalgebra::leastSquaresSVD $matrix $right]
-lassign $solved c1_ff c3_ff cg_ff co1_ff co2_ff
-set residual [math::linearalgebra::sub [math::linearalgebra::matmul $matrix $solved] $right]
-set misfit [expr {[math::linearalgebra::norm $residual] / [math::linearalgebra::norm $right]}]
-if {$misfit > 0.01} {
-    error "model: capacitance fit leaves [format %.3g $misfit] of the injected current"
+foreach name {c1 c3 cg co1 co2} {
+    set ${name}_ff [dict get $fitted $name]
 }
 foreach name {c1_ff c3_ff cg_ff co2_ff} {
     if {[set $name] <= 0.0} {
