@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch sine plots clean
+.PHONY: all netlist test demo signoff crossings mismatch sine plots datasheet clean
 
 all: netlist test
 
@@ -124,3 +124,11 @@ PLOTS      ?= held_error acquisition noise model_sine
 
 plots:
 	tclsh tcl/plots.tcl $(RUN) $(MODEL_SINE) $(PLOTS)
+
+# Tables of the datasheet from the same run, the kh_core configuration's run
+# and the sine testbench at tt (make sine).
+CORE ?= build/signoff/kh_core
+SINE ?= build/signoff/sine.sim.sine/spec/sine/tt
+
+datasheet:
+	tclsh tcl/datasheet.tcl $(RUN) $(CORE) $(SINE)

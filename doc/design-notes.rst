@@ -834,3 +834,82 @@ hold phase margin, from the bottom-plate and wiring capacitance on X, G and
 the drains. The extracted X-to-Y capacitance (Co2) is 1.02 fF on the p side
 and 1.04 fF on the n side, against C1/200 (3.2 fF for 12 units). The core is
 79.2 by 80.5 um (6375 um2), with 214 fF of extracted wiring capacitance.
+
+9. Model
+========
+
+The model's parameters come from block runs at each corner (the ``model``
+bench). The failures below were met while those runs were built. Figures
+are from ``signoff sim`` runs of the model bench on the extracted core.
+
+9.1 Inductors in the step run
+-----------------------------
+
+The step run for the time constant uses the stability testbench's rig,
+whose 1 TH inductors from Y to X are open above 1 Hz. In a transient they
+made the first step fail with a time step too small at 15 fs and 171 V on
+the source resistors. The early switch is closed while sampling, so the step
+run cuts the inductors to 1 nH first.
+
+9.2 Gate forcing in hold
+------------------------
+
+The DC transfer in hold needs the gates at their sampled voltages, and the
+AC runs need them free. The gates are forced from the sampling run's table
+by a B source behind a resistor of 1 mOhm for the DC sweep and 1 GOhm for
+the AC runs. The AC fit counts the 1 GOhm resistor's current. The fit of the
+eight unknowns (C1, C3, Cg, Co1, Co2 and three leakage conductances) leaves
+0.07 % of the injected current unexplained at tt, and it recovers Co2 of
+1.01 fF, the value read from the extraction (section 8).
+
+9.3 S1 closing past the run at slow corners
+-------------------------------------------
+
+The hold run ended 25 ns after the clock's rising edge, which was enough at
+tt and ff_hot. At ss_cold and ss_hot S1 had not closed by then, the
+measurement of the sampling window failed and the run was void. The hold
+run now ends 80 ns after the edge.
+
+9.4 First hold against the periodic state
+-----------------------------------------
+
+The hold run starts from the sampling operating point and holds once, to
+keep the model bench near 1.5 minutes a corner. Its common-mode gate step
+with Miller on is 60 uV at zero input, where the atten testbench, three
+periods into a clocked run, finds 129 uV at +4 uA. The common-mode term
+(gm_p - gm_n) dv_cm is below 0.2 nA at full scale either way, so this
+difference is left in the model. A hand run of four clocked periods at zero
+input was first made without the kit's start-up file (section 5.4) and
+showed a step of 2 mV, which is that trap again, not the circuit.
+
+9.5 Model figures with the CMFB on Y
+------------------------------------
+
+The planted fault cmfb_senses_y ties the CMFB sense inputs to Y, as in the
+first cut. The model bench at tt on the patched copy gives the following
+figures against the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - CMFB on X (design)
+     - CMFB on Y (fault)
+   * - model.gain
+     - 0.99909
+     - 1.0016
+   * - model.sig_err_na (nA)
+     - 0.172
+     - 0.204
+   * - model.agree_na (nA)
+     - 0.311
+     - 0.196
+   * - atten.ratio_held
+     - 450
+     - 2.26
+
+With the loop on Y, S1's common-mode charge stays on the gates (cm_s1_uv
+5918 uV in the atten run with the fault, against 167 uV), and the
+(gm_p - gm_n) dv_cm term turns it into a held error that grows with the
+input. The model takes that step from its hold run, so its gain moves by
+0.0025. The atten row fails at 2.26, which is how CI catches the fault.
