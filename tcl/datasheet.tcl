@@ -279,4 +279,22 @@ writeTable [file join $root doc model_parameters.rst] "" \
     "The parameters fitted at each corner follow, from run folder [file tail $run] (model bench, extracted core)." \
     {Parameter tt ss_cold ss_hot ff_hot} $parameters
 
-puts "wrote doc/characteristics.rst, doc/timing.rst and doc/model_parameters.rst"
+# ------------------------------------------------------------------------------
+# Noise parts
+# ------------------------------------------------------------------------------
+
+set folder [file join $run spec noise tt]
+set noise {}
+foreach {name label} {
+    frozen_na "Frozen (sampling network, held by the next cell)"
+    hold_na   "Hold (amplifier loop on the gates)"
+    direct_na "Direct (output noise through the next cell's sampling pole)"
+    in_rms_na "Total (root sum of squares)"
+} {
+    lappend noise [list $label [rounded [figure $folder $name]]]
+}
+writeTable [file join $root doc noise_parts.rst] "" \
+    "The estimate at tt splits into three parts, from run folder [file tail $run] (noise testbench, extracted core, gm_eff [rounded [figure $folder gm_eff_us]] uS)." \
+    {Part {nA rms}} $noise
+
+puts "wrote doc/characteristics.rst, timing.rst, model_parameters.rst and noise_parts.rst"
