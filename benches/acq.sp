@@ -22,11 +22,12 @@ vpa     pa 0 pwl(0 0  1n 1  500n 1  501n 0  1u 0  1.001u 1  1.5u 1  1.501u 0  2u
 * step midpoint at 6.3025 us
 vsig    sig 0 pwl(0 0  5.75u 0  5.755u -4  6.3u -4  6.305u 4)
 
-.options method=gear reltol=3e-4
+* A step cap above 5 ns shortens t_acq, by 28 ns at 20 ns.
+.options method=gear
 .save v(xa.xcore.sp) v(xa.xcore.sn)
 
 .control
-tran 0.5n 8.05u 0 2n
+tran 0.5n 8.05u 0 5n
 
 * The source resistors carry the memory currents, so their differential
 * voltage tracks the memory current.

@@ -11,12 +11,14 @@ kernelhold atten: injection error with Miller on and off
 .include spice/kh_cell.spice
 .include benches/rig.spice
 
-vsupply vdd 0 pwl(0 0 2u {vdd})
+* A fast ramp lets the readings start a period earlier than in the other
+* benches. It moved ratio_held by 2 % and E_off by less than 0.1 %.
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
 vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 
-* A samples +4 uA in period 6, -4 uA in period 7 and 0 in period 8, once
+* A samples +4 uA in period 5, -4 uA in period 6 and 0 in period 7, once
 * vcm has settled from the ramp.
-vsig    sig 0 pwl(0 0  5.75u 0  5.755u 4  6.75u 4  6.755u -4  7.75u -4  7.755u 0)
+vsig    sig 0 pwl(0 0  4.75u 0  4.755u 4  5.75u 4  5.755u -4  6.75u -4  6.755u 0)
 
 .options method=gear reltol=3e-4
 .save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.xp) v(xa.xn) v(xa.phs_b)
@@ -25,8 +27,8 @@ vsig    sig 0 pwl(0 0  5.75u 0  5.755u 4  6.75u 4  6.755u -4  7.75u -4  7.755u 0
 * Results are kept in shell variables, because vectors stay behind in the
 * plot of the run that made them.
 foreach run 0 1
-  tran 0.5n 9.1u 0 5n
-  meas tran supply find v(vdd) at=9u > /dev/null
+  tran 0.5n 8.1u 0 5n
+  meas tran supply find v(vdd) at=8u > /dev/null
   let threshold = 0.1 * supply
 
 * ------------------------------------------------------------------------------
@@ -35,8 +37,8 @@ foreach run 0 1
 
   let period = 0
   while period < 3
-    let before = (6.5 + period) * 1u - 1n
-    let after = (7 + period) * 1u
+    let before = (5.5 + period) * 1u - 1n
+    let after = (6 + period) * 1u
     meas tran s1_edge when v(xa.phs_b)=$&threshold rise=1 td=$&before > /dev/null
     let s1_before = s1_edge - 1n
     meas tran gp_before find v(xa.xcore.gp) at=$&before > /dev/null

@@ -22,11 +22,11 @@ vsig    sig 0 pwl(0 0  9.75u 0  9.755u 4  10.75u 4  10.755u -4  11.75u -4  11.75
 + 12.75u 4  12.755u -4  13.75u -4  13.755u 4  14.75u 4  14.755u -4  15.75u -4
 + 15.755u 4  16.75u 4  16.755u -4  17.75u -4  17.755u 0  18.75u 0  18.755u 2.5)
 
-.options method=gear reltol=3e-4
+.options method=gear
 .save v(vdd) v(xa.phh_b) v(xb.phh_b) v(xa.phe) v(xb.phe) i(vmp) i(vmn) i(vlp) i(vln)
 
 .control
-tran 0.5n 20.55u 0 5n
+tran 0.5n 20.55u 0 20n
 
 * Negative values are bracketed because compose reads "4 -4" as one difference.
 compose levels values 4 (-4) 4 (-4) 4 (-4) 4 (-4) 0 2.5

@@ -24,11 +24,11 @@ vsig   sig 0 pwl(0 0  5.75u 0  5.755u 0  6.75u 0  6.755u -4  7.75u -4  7.755u 4 
 + 16.75u 3.5  16.755u -2.5  17.75u -2.5  17.755u 2.5  18.75u 2.5  18.755u -1.5
 + 19.75u -1.5  19.755u 1.5  20.75u 1.5  20.755u -0.5  21.75u -0.5  21.755u 0.5)
 
-.options method=gear reltol=3e-4
+.options method=gear
 .save v(vdd) v(xa.phh_b) v(xb.phe) i(vmp) i(vmn)
 
 .control
-tran 0.5n 23.05u 0 5n
+tran 0.5n 23.05u 0 20n
 
 * Negative values are bracketed because compose reads "0 -4" as one difference.
 compose levels values 0 (-4) 4 (-2) 2 (-3) 3 (-1) 1 (-3.5) 3.5 (-2.5) 2.5 (-1.5) 1.5 (-0.5) 0.5

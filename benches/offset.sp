@@ -11,7 +11,10 @@ kernelhold offset: held current of cell A at zero input
 .include spice/kh_cell.spice
 .include benches/rig.spice
 
-vsupply vdd 0 pwl(0 0 2u {vdd})
+* A fast ramp powers the cell up a period earlier than the 2 us ramp of the
+* other benches. The reading in period 5 agrees within 0.02 nA with those of
+* periods 6 to 11 of a longer run.
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
 vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 vsig    sig 0 dc 0
 
@@ -19,12 +22,12 @@ vsig    sig 0 dc 0
 .save v(vdd) v(xb.phe) i(vmp) i(vmn)
 
 .control
-tran 1n 6.05u 0 5n
-meas tran supply find v(vdd) at=6u > /dev/null
+tran 1n 5.05u 0 20n
+meas tran supply find v(vdd) at=5u > /dev/null
 let threshold = 0.9 * supply
 
 * read 1 ns before B's S3 opens, while B is still diode-connected
-meas tran opens when v(xb.phe)=$&threshold fall=1 td=5.9u > /dev/null
+meas tran opens when v(xb.phe)=$&threshold fall=1 td=4.9u > /dev/null
 let reading = opens - 1n
 meas tran ip find i(vmp) at=$&reading > /dev/null
 meas tran in find i(vmn) at=$&reading > /dev/null

@@ -21,7 +21,7 @@ vsig    sig 0 pulse(-4 4 3.75u 5n 5n 995n 2u)
 .save v(vdd) i(vma)
 
 .control
-tran 1n 15.1u 0 5n
+tran 1n 15.1u 0 20n
 let supplied = v(vdd) * i(vma)
 meas tran cell_w avg supplied from=10u to=15u > /dev/null
 meas tran supply find v(vdd) at=15u > /dev/null
