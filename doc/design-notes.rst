@@ -338,7 +338,24 @@ wrong model bin or abort on a negative Pclm. ``signoff sim`` sets it.
 The lin deck at tt with reltol 1e-4, abstol 1e-13 and chgtol 1e-17 gave a
 gain of 1.001287 on the first cut, and the default tolerances gave 0.99995,
 an error of 0.13 % made by the simulator. reltol 3e-4 alone gave 1.001274,
-so the lin, func, acq and atten testbenches use it.
+so the lin, func, acq and atten testbenches used it.
+
+On the extracted core the whole signoff run took 87 CPU-minutes, over the
+70 that the plan allows. In lin at tt, 70 % of the CPU time goes into device
+evaluation, 70 % of the time points lie in the 22 ns after each clock edge,
+where the four phase generators (240 of the rig's 480 MOS devices) switch
+together, and the rest step at the 5 ns cap. With the current netlists the
+default reltol moves lin's gain by 6e-6 at tt and 4e-5 at ss_cold and its
+sig_err by 0.05 nA at most against a tenfold tighter reltol, so lin, func
+and acq now run at the default with a 20 ns step cap (acq keeps 5 ns,
+because 20 ns shortened t_acq by 28 ns). lin at tt went from 70283 to 38264
+Newton iterations. atten keeps reltol 3e-4, since any change of step or
+tolerance moved its unresolved ratio_held by 30 to 40 % (section 5.8). The
+offset and atten testbenches ramp the supply in 0.5 us and read one period
+earlier. A 12 us offset run with that ramp reads within 0.02 nA in periods
+5 to 11 (seed 1). bypass=1 saved 30 % of device evaluation and raised
+sig_err to 2.85 nA, and trap at reltol 1e-3 gave 0.68 nA, so neither is
+used.
 
 5.6 Reading instant of the held current
 ---------------------------------------
