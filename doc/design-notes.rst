@@ -903,8 +903,10 @@ showed a step of 2 mV, which is that trap again, not the circuit.
 ------------------------------------
 
 The planted fault cmfb_senses_y ties the CMFB sense inputs to Y, as in the
-first cut. The model bench at tt on the patched copy gives the following
-figures against the design.
+first cut. The model figures below are from ``signoff sim`` of the model
+bench at tt on commit 995f5cb and on a copy patched with the fault. The
+atten figures are from the run behind the README's table and from its
+faults check.
 
 .. list-table::
    :header-rows: 1
@@ -922,7 +924,7 @@ figures against the design.
      - 0.311
      - 0.196
    * - atten.ratio_held
-     - 450
+     - 458.9
      - 2.26
 
 With the loop on Y, S1's common-mode charge stays on the gates (cm_s1_uv

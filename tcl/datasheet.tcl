@@ -112,10 +112,18 @@ proc rounded {value} {
         return [format %.1f $value]
     } elseif {$magnitude >= 10} {
         return [format %.2f $value]
-    } elseif {$magnitude >= 0.9} {
-        return [format %.4g $value]
+    } elseif {$magnitude >= 1} {
+        return [format %.3f $value]
     }
     return [format %.3g $value]
+}
+
+# Gains near 1 need their fourth decimal and more.
+proc shown {name value} {
+    if {$name eq "gain"} {
+        return [format %.5f $value]
+    }
+    return [rounded $value]
 }
 
 proc writeTable {path title introduction header rows} {
@@ -175,7 +183,7 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
     set measured 0
     foreach corner $corners {
         if {[dict exists $rowValues $name $corner]} {
-            lappend line [rounded [dict get $rowValues $name $corner]]
+            lappend line [shown $name [dict get $rowValues $name $corner]]
             incr measured
         } else {
             lappend line ""
@@ -244,7 +252,7 @@ writeTable [file join $root doc timing.rst] "" \
     {Event tt ss_cold ss_hot ff_hot} $timing
 set channel [open [file join $root doc timing.rst] a]
 puts $channel ""
-puts $channel [format "A full-scale sine of 468.75 kHz, run once at tt through two cells (run folder %s, extracted core), is held with an amplitude of %.1f nA, %.4f of the input's. The held samples equal the input %.1f ns before A's falling clock edge, from the phase of a sine fitted to them, so the aperture delay is %.1f ns." \
+puts $channel [format "A full-scale sine of 468.75 kHz, run once at tt through two cells (run folder %s, extracted core), is held with an amplitude of %.1f nA, %.4f of the input's. The phase of a sine fitted to the held samples puts the effective sampling instant %.1f ns before A's falling clock edge, an aperture delay of %.1f ns. S1 opens t_d + t_e after the edge, and the memory current lags the input by about the time constant tau, which moves the instant ahead of the edge." \
     [file tail [file dirname [file dirname [file dirname $sine]]]] \
     [dict get $sineFigures amplitude_na] [dict get $sineFigures ratio] \
     [expr {-[dict get $sineFigures aperture_ns]}] [dict get $sineFigures aperture_ns]]
@@ -271,7 +279,7 @@ foreach {name label} {
 } {
     set line [list $label]
     foreach corner $corners {
-        lappend line [rounded [figure [file join $run spec model $corner] $name]]
+        lappend line [shown $name [figure [file join $run spec model $corner] $name]]
     }
     lappend parameters $line
 }

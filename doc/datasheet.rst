@@ -1,0 +1,262 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  kernelhold track-and-hold datasheet
+.. ----------------------------------------------------------------------------
+
+===================================================
+kernelhold: switched-current track-and-hold, SKY130
+===================================================
+
+1. Description
+==============
+
+kernelhold is a fully differential switched-current track-and-hold for the
+stages of a current-mode pipelined ADC. It samples a differential current of
++-4 uA on a bias of 10 uA per side at 1 MS/s and delivers it, held, into the
+next identical cell. The cell runs from 1.62 to 1.98 V over -40 to 125 C on
+SKY130 and takes 91.2 uW at 1.8 V and 27 C.
+
+Each side has a cascoded nfet_01v8_lvt memory transistor over a res_high_po
+source resistor, fed by a cascoded pfet_01v8 source of 10 uA. While the cell
+samples, the memory transistor is diode-connected through the sampling
+switch S1 and takes the source current plus the input. While it holds, S1
+is open, the gate keeps its voltage, and the difference between the memory
+current and the source current leaves through the output switch. One side's
+output is minus its input, so the sides are crossed between cells for a
+gain of +1.
+
+The charge of S1 is attenuated by differential Miller effect, the technique
+of C.-Y. Wu, C. Cheng and J.-J. Cho, "Precise CMOS current sample/hold
+circuits using differential clock feedthrough attenuation techniques"
+(IEEE J. Solid-State Circuits, vol. 30, no. 1, 1995). Each gate (G) has C1
+to the input of a fully differential folded-cascode amplifier (X) and C3 to
+its output (Y). While sampling, the early switch S3 shorts X to Y. S3 opens
+first, at common mode, and S1 next, so the differential part of S1's charge
+meets the gate capacitance multiplied by the amplifier's gain. The
+amplifier's CMFB senses X, so in hold S1's common-mode charge ends on C3
+and not on the gates. Dummies on X, driven by phe_b, take back the charge of
+S3. With the static pin men low, S3 stays closed and the cell is a plain
+memory cell.
+
+The memory core (kh_core) is drawn in Magic, and every figure of the
+transistor-level rows is taken with its extraction inside the whole cell.
+A real-number SystemVerilog model of the cell, with its parameters taken
+from block runs at the same corner, carries the long linearity sweep and a
+sine spectrum.
+
+The block diagram shows one cell.
+
+::
+
+           iref 1 uA          clk  men
+              |                |    |
+         +---------+      +----------+
+         | kh_bias |      | kh_phase |---- phs_b, phe, phe_b, phh_b
+         +---------+      +----------+
+            | vbp vbpc vnc vcm ibn
+    +-------+------------------------------------+
+    |      kh_src  pfet_01v8 + lvt cascode        |
+    |         dp                      dn          |
+ inp o--------+                       +-------o inn
+    |  kh_core (drawn)                            |
+    |   T1, T2 nfet_01v8_lvt + cascode            |
+    |   S1 dp-gp, S2 dn-gn (pfet_01v8_lvt)        |
+    |   C1 gp-xp, C3 gp-yp, C2 gn-xn, C4 gn-yn    |
+    |   S3 xp-yp, S4 xn-yn, dummies on X (phe_b)  |
+    |   Sout dp-outp, dn-outn                     |--o outp, outn
+    +-------+-----------------------+-------------+
+            | xp xn                 | yp yn
+         +---------------------------------+
+         | kh_ota  folded cascode          |
+         | CMFB senses X, drives Y         |
+         +---------------------------------+
+
+2. Pins
+=======
+
+The pins of kh_cell are listed below. Currents are positive into the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - 1 uA reference current, pushed into the cell
+   * - clk
+     - input
+     - 1 MHz, 50 %, high while the cell samples
+   * - men
+     - static input
+     - Miller enable, high for Miller on. It is set before power-up and not
+       switched while the cell runs
+   * - inp, inn
+     - analog input
+     - input current nodes (the memory drains dp, dn), +-2 uA each around the
+       10 uA bias
+   * - outp, outn
+     - analog output
+     - held current during hold, through the output switches, into the next
+       cell's inn, inp
+
+3. Operating conditions
+=======================
+
+The cell is specified under the following conditions. The figures of
+section 4 hold at the four corners named there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Reference current
+     - 1 uA
+   * - Clock
+     - 1 MHz, 50 % duty cycle, edges of 1 ns or more
+   * - Input
+     - +-4 uA differential, from a source of 50 MOhm or more, steered between
+       cells as a previous cell's output switch does
+   * - Load
+     - a second identical cell
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
+ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and
+C).
+
+4. Electrical characteristics
+=============================
+
+Every transistor-level figure is taken with the extracted kh_core inside
+two whole cells, the other blocks being xschem netlists with junction areas.
+The run is the ``signoff run`` of both configurations on commit 4f1a801
+(12.2 minutes of wall time and 66.7 CPU-minutes on 8 cores, planted faults included). The signoff report labels the netlist of every row of the
+kernelhold configuration "schematic", while each deck's cells show kh_core
+taken from its extraction. The kh_core configuration labels the same acq
+figures "layout". Model rows come from the model bench of the same run.
+
+.. include:: characteristics.rst
+
+The noise figure is an estimate from .noise and kT/C (section 6), not a
+periodic noise analysis, and it misses its limit (section 9). The
+attenuation ratio is not resolved by the simulator: with Miller off the
+held-current error at full scale is 11.5 nA, and with Miller on it lies
+below 0.05 nA at every tolerance tried, so the ratio is at least 230 and
+the printed value is not a precise number (design notes, section 5.8).
+
+The held-current error against input at every corner is plotted below. Each
+curve is the corner's deviation from its own best-fit line.
+
+.. image:: held_error.png
+
+The acquisition of the -4 to +4 uA step is plotted below at every corner,
+as the distance of the memory current from its final value.
+
+.. image:: acquisition.png
+
+5. Timing
+=========
+
+The cell samples while clk is high. The events below are timed from the
+clock edges of one cell. The receiving cell takes the inverted clock, so its
+S1 opens before the delivering cell's output switch opens, and the
+delivering cell's output switch closes only after the previous cell's has
+opened.
+
+.. include:: timing.rst
+
+The phase generator holds its own rows at every corner: phe_b within 0.2 ns
+of phe, both handover margins at least 2 ns, a sampling window of at least
+450 ns, and S3 open at least 1 ns before S1 starts to open. The sine run
+is ``make sine`` on commit bcc9d47, whose circuits and sine testbench are
+those of the run of section 4.
+
+6. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the held-current noise is an estimate from .noise and kT/C.
+The frozen part is the noise of the sampling network on the gate, less the
+share that X carries with it, integrated and multiplied by gm_eff. The hold
+part is the amplifier loop's noise on the gates in hold. The direct part is
+the output noise of the holding cell through the next cell's sampling pole.
+The next cell samples all three, so the estimate counts all three.
+
+.. include:: noise_parts.rst
+
+The spectra of the three parts are plotted below.
+
+.. image:: noise.png
+
+7. Model
+========
+
+model/kh_model.sv is a real-number SystemVerilog model of the cell for the
+chip's simulations in Verilator. It takes one sample per call (class
+kh_cell in package kh_model, ``sample(i_in)`` in nA), and men is a static
+argument of its constructor. Each call settles the memory current with the
+time constant tau over the sampling window, adds the differential injection
+gm_eff dq / (2 C_M), with C_M from equation (7) of Bernal, Cousineau and
+Lescure, "A Fully Differential CMOS Current Memory Cell for Space-Embedded
+Analog-to-Digital Converters" (IEEE Trans. Instrumentation and Measurement,
+section IV.B), adds the common-mode term
+(gm_p - gm_n) dv_cm, and applies the held gain of the drain resistance.
+The journal has withdrawn that article, so the model uses its equation and
+cites the technique to Wu, Cheng and Cho (section 1).
+
+The model bench (tcl/model.tcl) makes the parameters at each corner from
+block runs of the cell's own netlists: gm of each side from a DC sweep while
+sampling, tau from a -4 to +4 uA step, the held gain from a DC sweep in hold
+with the gates forced to their sampled voltages, C1, C3, Cg, Co1 and Co2
+from AC injection at the gates, X and Y in hold, the amplifier gain A_d from
+an AC run in hold, and S1's charge dq and the common-mode gate steps from
+one hold phase at nine levels with Miller on and off. The fitted values
+follow.
+
+.. include:: model_parameters.rst
+
+The model then runs 1025 levels from -4 to +4 uA and a 4096-point coherent
+full-scale sine of 489.99 kHz at 1 MS/s. At tt the bench also runs its own
+17-level transistor sweep, as the lin testbench does, and compares the two
+sets of deviations from their best-fit lines point by point (model
+agreement in section 4). The transistors show a bow of even order, lower at
+both ends of the range, which the model does not have. Its deviations stay
+within 0.25 nA of the transistors' all the same. The model's sine
+spectrum at tt is plotted below.
+
+.. image:: model_sine.png
+
+8. Layout
+=========
+
+The memory core (kh_core) is drawn by one Magic Tcl script,
+layout/kh_core.tcl, and measures 79.2 by 80.5 um. It holds the memory pair
+with its cascodes and split source resistors, the common-centroid C1/C2 and
+C3/C4 MIM arrays, S1/S2, S3/S4 with their dummies, and the output switches,
+mirrored about a vertical axis with the clocks entering on it. It is
+DRC-clean and matches its schematic in the run of section 4. The extracted
+X-to-Y capacitance is 1.02 fF on the p side and 1.04 fF on the n side,
+against C1/200 (3.2 fF).
+
+.. image:: kh_core_layout.png
+
+9. Rows not met
+===============
+
+The held-current noise estimate misses its limit of 5 nA rms at tt
+(section 6). Three recorded attempts took it from 8.45 nA to 7.43 nA (source
+and memory resistors of 22 and 24 kOhm) and to 7.06 nA (1 pF on each
+amplifier output). The source and memory resistors give about 60 % of the
+direct part through the next cell's sampling bandwidth, and acquisition at
+ss_hot bounds that bandwidth, so this topology floors near 7 nA. A lower
+figure needs a narrower sampling bandwidth late in the sampling phase or a
+time constant that tracks the MIM capacitors across corners (design notes,
+section 6). The row stays on the pending list with its best figure.

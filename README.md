@@ -58,60 +58,56 @@ inp o--------+                       +-------o inn
 ## 2. Results
 
 The table gives every row of the specification at every corner where it
-runs. Every figure is from the extracted core inside the whole cell (the
-other blocks are xschem netlists with junction areas), in one `signoff run`
-of both configurations on commit 23b4397, the netlists that CI runs. The
+runs, from one `signoff run` of both configurations on commit 4f1a801.
+Every transistor-level figure is from the extracted core inside two whole
+cells (the other blocks are xschem netlists with junction areas). The
 report's netlist column reads "schematic" for every row of the kind-models
 configuration, while its notes and each deck's cells show kh_core taken from
-its extraction. The noise figure is an estimate from .noise and kT/C, not a
-periodic noise analysis.
+its extraction. The model rows come from the model bench in the same run.
+The noise figure is an estimate from .noise and kT/C, not a periodic noise
+analysis. The datasheet (doc/datasheet.rst) gives the same figures with the
+timing, the noise parts, the model's parameters and the plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Signal-dependent error (nA) | 6 max | 0.34 | 0.47 | 1.05 | 0.85 | lin |
-| Injection attenuation, held current | 10 min | 450 (see 2.1) | | | | atten |
-| Acquisition (ns) | 350 max | 247.8 | 279.5 | 326.2 | 224.6 | acq |
-| Acquisition, analog configuration (ns) | 350 max | 247.8 | 279.5 | 326.2 | 224.6 | acq |
-| Current gain | 0.995 to 1.005 | 0.9983 | 0.9979 | 0.9971 | 0.9979 | lin |
+| Signal-dependent error (nA) | 6 max | 0.38 | 0.49 | 1.03 | 0.92 | lin |
+| Injection attenuation, held current | 10 min | 459 (see 2.1) |  |  |  | atten |
+| Acquisition (ns) | 350 max | 246.7 | 278.4 | 325.4 | 223.3 | acq |
+| Acquisition, analog configuration (ns) | 350 max | 246.7 | 278.4 | 325.4 | 223.3 | acq |
+| Current gain | 0.995 to 1.005 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | lin |
 | Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | pm |
-| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.9 | pm |
+| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.8 | pm |
 | Sampling phase margin (deg) | 45 min | 81.9 | 79.1 | 82.9 | 84.4 | pm |
-| Held-current noise, estimate (nA rms) | 5 max | 7.06 (unmet) | | | | noise |
-| Supply power (uW) | 120 max | 91.2 | | | | power |
-| Two-cell function from a ramp (nA) | 80 max | 11.0 | 14.2 | 21.9 | 15.0 | func |
-| Offset sigma, stretch (nA) | 40 max | 0.57 (20 samples) | | | | offset |
-| Model agreement (nA) | 2 max | not built | | | | model |
-| Model SFDR, stretch (dB) | 62 min | not built | | | | model |
+| Held-current noise, estimate (nA rms) | 5 max | 7.06 (unmet) |  |  |  | noise |
+| Supply power (uW) | 120 max | 91.2 |  |  |  | power |
+| Two-cell function from a ramp (nA) | 80 max | 11.0 | 14.1 | 21.5 | 15.2 | func |
+| Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples) |  |  |  | offset |
+| Model agreement (nA) | 2 max | 0.25 |  |  |  | model |
+| Model SFDR, stretch (dB) | 62 min | 91.9 | 92.7 | 80.5 | 79.6 | model |
 
 The project's own rows on the phase generator hold at every corner in the
-same run: phe_b within 0.054 ns of phe (0.2 ns max), the hold-end margin at
-least 4.98 ns and the pass-through margin at least 4.87 ns (2 ns min), a
-sampling window of at least 482.8 ns (450 ns min), S3 open 4.63 ns before
-S1 starts to open (1 ns min), and phe_b below 0.1 mV with men low. kh_core
-passes DRC and LVS in that run, and its planted layout fault is caught by
-LVS. The power-up time after the 10 us supply ramp is 1.0 us at tt, ss_hot
-and ff_hot and 2.0 us at ss_cold (func).
+same run. kh_core passes DRC and LVS, and all four planted faults are
+caught: the layout's C2 columns on the p side's nets (LVS), the CMFB sensing
+Y (atten), the source resistors ten times short (power) and the early
+switches driven from the end of the delay chain (phase_early).
 
 Noise stays open after three recorded attempts (8.45, 7.43 and 7.06 nA),
 with the analysis in the design notes, section 6. The crossed corners and
-five mismatch samples are recorded in the design notes, section 7. Every
-crossing meets every row of lin and func, with the gain at 0.99536 at worst.
+five mismatch samples are recorded in the design notes, section 7.
 
 ### 2.1 Injection attenuation
 
 With Miller off the held-current error at full scale is 11.5 nA at tt. With
-Miller on it reads 0.026 nA, which is below what the transient resolves:
+Miller on it reads 0.025 nA, which is below what the transient resolves:
 hand runs at other tolerances and integration methods give 0.007 to
 0.050 nA (design notes, section 5.8). The ratio is therefore at least 230,
-and the printed 450 is not a precise number. The error with Miller on splits
-into S3's common-mode step (-0.027 nA), S1's (0.062 nA) and the differential
-rest (-0.009 nA).
+and the printed figure is not a precise number.
 
 ## 3. Use
 
 Two commands cover a fresh machine. The first runs the main job, two cells
 sampling and holding at tt, and prints each input against the held current.
-The second runs the measurement tests.
+The second builds the model and runs the measurement and model tests.
 
 ```
 make demo
@@ -119,23 +115,26 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, as CI does (`bash .ci/run`).
-`make layout` draws the core into build/layout, and `make layout-png`
-redraws its picture in doc/ (it needs Debian's xvfb and netpbm).
-`make crossings` and `make mismatch` run the longer sweeps outside CI, whose
-figures the design notes record. The `signoff run` of both configurations
-behind the table took 13.5 minutes of wall time on this machine's 8 cores
-and 93 minutes of CPU time, and the whole of `bash .ci/run` on commit
-fac4eed, in a fresh clone with an empty HOME, took 12.4 minutes of wall time
-and 87 minutes of CPU time. That is over the 70 core-minutes that the plan
-allows, because the extracted core makes each whole-cell transient slower.
-lin at tt alone took 251 s extracted, where the first cut's shorter
-schematic run took 120 s.
+`make model` builds the Verilator model into build/model, `make layout`
+draws the core into build/layout, and `make layout-png` redraws its picture
+in doc/ (it needs Debian's xvfb and netpbm). After a sign-off, `make sine`
+runs the transistor-level sine for the datasheet, and `make plots` and
+`make datasheet` redraw the datasheet's plots (Debian's gnuplot-nox) and
+tables from the run. `make crossings` and `make mismatch` run the longer
+sweeps outside CI, whose figures the design notes record.
+
+The `signoff run` of both configurations behind the table, planted faults
+included, took 12.2 minutes of wall time on this machine's 8 cores and 66.7
+minutes of CPU time, within the 70 core-minutes that the plan allows. lin,
+func and acq run at ngspice's default reltol with a step cap, and the offset
+and atten testbenches ramp the supply in 0.5 us (design notes, section 5.5).
 
 The project needs `signoff`, the sign-off command on this machine (see
-`signoff help`), with ngspice 45, xschem, Magic, Netgen, KLayout and tclsh
-8.6 with tcllib, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list (`signoff/pending`), which CI prints.
+`signoff help`), with ngspice 45, xschem, Magic, Netgen, KLayout, Verilator 5
+with g++, and tclsh 8.6 with tcllib, and the SKY130 PDK under `$PDK_ROOT`.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list (`signoff/pending`), which CI
+prints.
 
 ## 4. Repository
 
@@ -146,8 +145,9 @@ The files are laid out as follows.
 | xschem/ | leaf schematics: kh_core, kh_src, kh_ota, kh_bias, kh_phase |
 | spice/ | kh_cell.spice, the whole cell |
 | layout/ | kh_core.tcl, the Magic script of the core, and its picture script |
-| benches/ | ngspice testbenches, the two-cell rig and the replica load |
-| tcl/ | measurements (best fit, crossings, power-up, loop gain, noise sum) and the post scripts |
+| benches/ | ngspice testbenches, the two-cell rig, the replica load and the model's block runs |
+| model/ | the real-number SystemVerilog model and its Verilator testbench |
+| tcl/ | measurements (best fit, crossings, power-up, loop gain, noise sum, spectrum, sine fit), the model bench, the post scripts and the datasheet's plot and table scripts |
 | tests/ | tcltest suites, their inputs in tests/cases/, the planted-fault patches in tests/faults/ |
-| signoff/ | both configurations, the locked limits, the pending list, and extra/ for the crossings and mismatch runs |
-| doc/ | design review, design notes and the layout picture |
+| signoff/ | both configurations, the locked limits, the pending list, and extra/ for the crossings, mismatch and sine runs |
+| doc/ | datasheet with its plots and generated tables, design review and design notes |
