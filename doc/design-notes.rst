@@ -904,7 +904,7 @@ showed a step of 2 mV, which is that trap again, not the circuit.
 
 The planted fault cmfb_senses_y ties the CMFB sense inputs to Y, as in the
 first cut. The model figures below are from ``signoff sim`` of the model
-bench at tt on commit 995f5cb and on a copy patched with the fault. The
+bench at tt on commit 28d1903 and on a copy of it patched with the fault. The
 atten figures are from the run behind the README's table and from its
 faults check.
 
