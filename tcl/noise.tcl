@@ -28,16 +28,7 @@ proc spectrum {name} {
 # Sampling network: transconductance and the next cell's response
 # ------------------------------------------------------------------------------
 
-lassign [table::wave [file join $env(SIGNOFF_DIR) response.dat] 2] frequencies gateRe gateIm
-set dc [expr {hypot([lindex $gateRe 0], [lindex $gateIm 0])}]
-if {$dc <= 0.0} {
-    error "noise: no gate response"
-}
-set gm [expr {1.0 / $dc}]
-set response [dict create]
-foreach frequency $frequencies re $gateRe im $gateIm {
-    dict set response $frequency [expr {($re * $re + $im * $im) / ($dc * $dc)}]
-}
+lassign [noisesum::response [file join $env(SIGNOFF_DIR) response.dat]] gm response
 
 # Spectrum of a part seen through the next cell's sampling response.
 proc sampled {frequencies power scale} {

@@ -3,7 +3,23 @@
 # ------------------------------------------------------------------------------
 
 namespace eval noisesum {
-    namespace export integrate total
+    namespace export integrate total response
+}
+
+# The sampling network's gate response (V per A of differential input),
+# from wrdata of its real and imaginary parts. Returns gm_eff (A/V) and the
+# response's power against its DC value at each frequency.
+proc noisesum::response {path} {
+    lassign [table::wave $path 2] frequencies gateRe gateIm
+    set dc [expr {hypot([lindex $gateRe 0], [lindex $gateIm 0])}]
+    if {$dc <= 0.0} {
+        error "$path: no gate response"
+    }
+    set power [dict create]
+    foreach frequency $frequencies re $gateRe im $gateIm {
+        dict set power $frequency [expr {($re * $re + $im * $im) / ($dc * $dc)}]
+    }
+    return [list [expr {1.0 / $dc}] $power]
 }
 
 # Integral of a spectral density (unit^2/Hz) over the points given,

@@ -12,11 +12,8 @@ namespace eval plots {
     variable run     {}
 }
 
-foreach library {table bestfit settle noisesum} {
+foreach library {table bestfit settle noisesum spectrum} {
     source [file join $plots::root tcl $library.tcl]
-}
-if {[file exists [file join $plots::root tcl spectrum.tcl]]} {
-    source [file join $plots::root tcl spectrum.tcl]
 }
 
 # ------------------------------------------------------------------------------
@@ -239,16 +236,7 @@ proc plots::noise {} {
     set folder [folder noise tt]
     set lowest [expr {1.0 / (2.0 * acos(-1.0) * 0.5e-6)}]
 
-    lassign [table::wave [file join $folder response.dat] 2] frequencies gateRe gateIm
-    set dc [expr {hypot([lindex $gateRe 0], [lindex $gateIm 0])}]
-    if {$dc <= 0.0} {
-        error "[file join $folder response.dat]: no gate response"
-    }
-    set gm [expr {1.0 / $dc}]
-    set response [dict create]
-    foreach frequency $frequencies re $gateRe im $gateIm {
-        dict set response $frequency [expr {($re * $re + $im * $im) / ($dc * $dc)}]
-    }
+    lassign [noisesum::response [file join $folder response.dat]] gm response
 
     set parts [dict create]
     foreach name {frozen hold direct} {
@@ -341,76 +329,15 @@ plot [join $commands {, }]"
 # Model sine spectrum
 # ------------------------------------------------------------------------------
 
-# Radix-2 transform in place, re and im of equal power-of-two length.
-proc plots::fft {re im} {
-    set count [llength $re]
-    set bits 0
-    while {(1 << $bits) < $count} {
-        incr bits
-    }
-    if {$count < 2 || (1 << $bits) != $count || [llength $im] != $count} {
-        error "fft: $count points, not a power of two"
-    }
-
-    # bit reversal
-    for {set i 0} {$i < $count} {incr i} {
-        set j 0
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set j [expr {($j << 1) | (($i >> $bit) & 1)}]
-        }
-        if {$j > $i} {
-            set swap [lindex $re $i]
-            lset re $i [lindex $re $j]
-            lset re $j $swap
-            set swap [lindex $im $i]
-            lset im $i [lindex $im $j]
-            lset im $j $swap
-        }
-    }
-
-    # butterflies
-    set pi [expr {acos(-1.0)}]
-    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
-        set half [expr {$size / 2}]
-        for {set k 0} {$k < $half} {incr k} {
-            set wr [expr {cos(-2.0 * $pi * $k / $size)}]
-            set wi [expr {sin(-2.0 * $pi * $k / $size)}]
-            for {set start $k} {$start < $count} {incr start $size} {
-                set other [expr {$start + $half}]
-                set xr [lindex $re $other]
-                set xi [lindex $im $other]
-                set tr [expr {$wr * $xr - $wi * $xi}]
-                set ti [expr {$wr * $xi + $wi * $xr}]
-                set ur [lindex $re $start]
-                set ui [lindex $im $start]
-                lset re $start [expr {$ur + $tr}]
-                lset im $start [expr {$ui + $ti}]
-                lset re $other [expr {$ur - $tr}]
-                lset im $other [expr {$ui - $ti}]
-            }
-        }
-    }
-    return [list $re $im]
-}
-
-# dBc of every bin from 0 to N/2, against the largest bin above DC. The
-# spectrum library's procedure is used where it is present.
+# dBc of every bin from 0 to N/2, against the largest bin above DC.
 proc plots::levels {samples} {
-    if {[llength [info commands ::spectrum::bins]]} {
-        return [spectrum::bins $samples]
-    }
-    set count [llength $samples]
-    lassign [fft $samples [lrepeat $count 0.0]] re im
-    set powers {}
-    for {set k 0} {$k <= $count / 2} {incr k} {
-        lappend powers [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
-    }
-    set carrier [tcl::mathfunc::max {*}[lrange $powers 1 end]]
+    set amplitudes [spectrum::amplitudes $samples]
+    set carrier [tcl::mathfunc::max {*}[lrange $amplitudes 1 end]]
     if {$carrier <= 0.0} {
-        error "fft: no signal above DC"
+        error "spectrum: no signal above DC"
     }
-    return [lmap power $powers {
-        expr {$power > 0.0 ? 10.0 * log10($power / $carrier) : -300.0}
+    return [lmap amplitude $amplitudes {
+        expr {$amplitude > 0.0 ? 20.0 * log10($amplitude / $carrier) : -300.0}
     }]
 }
 

@@ -52,3 +52,22 @@ test noisesum-garbled {a garbled part fails} -body {
 test noisesum-empty {no part fails} -body {
     noisesum::total {}
 } -returnCodes error -match glob -result {*no part}
+
+# ------------------------------------------------------------------------------
+# Gate response of the sampling network
+# ------------------------------------------------------------------------------
+
+# 20 kOhm at DC, 20 kOhm in magnitude at 1 MHz and 2 kOhm at 10 MHz: gm is
+# 50 uS and the response powers are 1, 1 and 0.01.
+test noisesum-response-known {gm and the response of a known table} -body {
+    lassign [noisesum::response [file join $cases noise_response.dat]] gm power
+    list [format %.3e $gm] {*}[lmap value [dict values $power] {format %.4f $value}]
+} -result {5.000e-05 1.0000 1.0000 0.0100}
+
+test noisesum-response-zero {a table with no response at DC fails} -body {
+    noisesum::response [file join $cases noise_response_zero.dat]
+} -returnCodes error -match glob -result {*no gate response}
+
+test noisesum-response-missing {a missing table fails} -body {
+    noisesum::response [file join $cases noise_response_none.dat]
+} -returnCodes error -match glob -result {*missing}

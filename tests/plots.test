@@ -33,21 +33,11 @@ proc tones {count offset args} {
 # Spectrum
 # ------------------------------------------------------------------------------
 
-test plots-fft-tone {a cosine lands in its own bin with half its power each side} -body {
-    lassign [plots::fft [tones 64 0.0 1.0 5 [expr {acos(-1) / 2}]] [lrepeat 64 0.0]] re im
-    list [format %.6f [lindex $re 5]] [format %.6f [lindex $re 59]] \
-        [format %.6f [expr {abs([lindex $re 4]) + abs([lindex $im 6])}]]
-} -result {32.000000 32.000000 0.000000}
-
 test plots-levels-harmonic {a third harmonic at 1 % reads -40 dBc} -body {
     set levels [plots::levels [tones 256 0.3 1.0 23 0.0 0.01 69 0.0]]
     list [llength $levels] [format %.3f [lindex $levels 23]] [format %.3f [lindex $levels 69]] \
         [expr {[lindex $levels 40] < -200}]
 } -result {129 0.000 -40.000 1}
-
-test plots-fft-length {a length that is not a power of two fails} -body {
-    plots::fft [lrepeat 48 1.0] [lrepeat 48 0.0]
-} -returnCodes error -match glob -result {*48 points, not a power of two}
 
 # ------------------------------------------------------------------------------
 # Netlist kind
