@@ -43,7 +43,7 @@ foreach men 1 0
   else
     alter vmen dc = 0
   end
-  foreach x -4 -3 -2 -1 0 1 2 3 4
+  foreach x -4 -2 0 2 4
     alter vlevel dc = $x
     tran 0.2n 600n 0 2n
     let middle = v(vdd)[0] / 2
@@ -64,5 +64,5 @@ foreach men 1 0
     echo "$men $x $&pb $&nb $&stepp $&stepn $&openns $&closens" >> inject.dat
   end
 end
-echo "# end 18" >> inject.dat
+echo "# end 10" >> inject.dat
 .endc

@@ -12,8 +12,8 @@ kernelhold offset: held current of cell A at zero input
 .include benches/rig.spice
 
 * A fast ramp powers the cell up a period earlier than the 2 us ramp of the
-* other benches. The reading in period 5 agrees within 0.02 nA with those of
-* periods 6 to 11 of a longer run.
+* other benches. The reading in period 5 agrees within 0.06 nA with those of
+* periods 6 to 11 of a longer run (seeds 1 and 2), and period 4 is 5 nA off.
 vsupply vdd 0 pwl(0 0 0.5u {vdd})
 vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 vsig    sig 0 dc 0

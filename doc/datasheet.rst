@@ -218,7 +218,7 @@ sampling, tau from a -4 to +4 uA step, the held gain from a DC sweep in hold
 with the gates forced to their sampled voltages, C1, C3, Cg, Co1 and Co2
 from AC injection at the gates, X and Y in hold, the amplifier gain A_d from
 an AC run in hold, and S1's charge dq and the common-mode gate steps from
-one hold phase at nine levels with Miller on and off. The fitted values
+one hold phase at five levels with Miller on and off. The fitted values
 follow.
 
 .. include:: model_parameters.rst

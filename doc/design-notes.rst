@@ -352,8 +352,9 @@ because 20 ns shortened t_acq by 28 ns). lin at tt went from 70283 to 38264
 Newton iterations. atten keeps reltol 3e-4, since any change of step or
 tolerance moved its unresolved ratio_held by 30 to 40 % (section 5.8). The
 offset and atten testbenches ramp the supply in 0.5 us and read one period
-earlier. A 12 us offset run with that ramp reads within 0.02 nA in periods
-5 to 11 (seed 1). bypass=1 saved 30 % of device evaluation and raised
+earlier. Two 12 us offset runs with that ramp (seeds 1 and 2) read
+within 0.01 and 0.06 nA of their settled values in period 5, and 0.5 and
+5.8 nA off in period 4, so the reading stays in period 5. bypass=1 saved 30 % of device evaluation and raised
 sig_err to 2.85 nA, and trap at reltol 1e-3 gave 0.68 nA, so neither is
 used.
 
@@ -890,8 +891,9 @@ run now ends 80 ns after the edge.
 9.4 First hold against the periodic state
 -----------------------------------------
 
-The hold run starts from the sampling operating point and holds once, to
-keep the model bench near 1.5 minutes a corner. Its common-mode gate step
+The hold run starts from the sampling operating point and holds once, at
+five levels with Miller on and five with it off, to keep the model bench
+near one minute a corner. Its common-mode gate step
 with Miller on is 60 uV at zero input, where the atten testbench, three
 periods into a clocked run, finds 129 uV at +4 uA. The common-mode term
 (gm_p - gm_n) dv_cm is below 0.2 nA at full scale either way, so this

@@ -206,11 +206,11 @@ set xs [lmap row $off {lindex $row 0}]
 set dq [lmap row $off {expr {2.0 * $c_off * ([lindex $row 1] - [lindex $row 2]) * 1e-6}}]
 set cmoff [lmap row $off {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
 set dq_fc [polyfit $xs $dq 3]
-set dvcm_off_uv [polyfit $xs $cmoff 4]
+set dvcm_off_uv [polyfit $xs $cmoff 2]
 set xs [lmap row $on {lindex $row 0}]
 set cmon [lmap row $on {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
 set dmon [lmap row $on {expr {[lindex $row 1] - [lindex $row 2]}}]
-set dvcm_on_uv [polyfit $xs $cmon 4]
+set dvcm_on_uv [polyfit $xs $cmon 2]
 
 # ------------------------------------------------------------------------------
 # Model runs
