@@ -137,8 +137,8 @@ C).
 
 Every transistor-level figure is taken with the extracted kh_core inside
 two whole cells, the other blocks being xschem netlists with junction areas.
-The run is the ``signoff run`` of both configurations on commit 4f1a801
-(12.2 minutes of wall time and 66.7 CPU-minutes on 8 cores, planted faults included). The signoff report labels the netlist of every row of the
+The run is the ``signoff run`` of both configurations on commit 4dcf6cb
+(11.5 minutes of wall time and 64.3 CPU-minutes on 8 cores, planted faults included). The signoff report labels the netlist of every row of the
 kernelhold configuration "schematic", while each deck's cells show kh_core
 taken from its extraction. The kh_core configuration labels the same acq
 figures "layout". Model rows come from the model bench of the same run.

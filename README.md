@@ -58,7 +58,7 @@ inp o--------+                       +-------o inn
 ## 2. Results
 
 The table gives every row of the specification at every corner where it
-runs, from one `signoff run` of both configurations on commit 4f1a801.
+runs, from one `signoff run` of both configurations on commit 4dcf6cb.
 Every transistor-level figure is from the extracted core inside two whole
 cells (the other blocks are xschem netlists with junction areas). The
 report's netlist column reads "schematic" for every row of the kind-models
@@ -83,7 +83,7 @@ timing, the noise parts, the model's parameters and the plots.
 | Two-cell function from a ramp (nA) | 80 max | 11.0 | 14.1 | 21.5 | 15.2 | func |
 | Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples) |  |  |  | offset |
 | Model agreement (nA) | 2 max | 0.25 |  |  |  | model |
-| Model SFDR, stretch (dB) | 62 min | 91.9 | 92.7 | 80.5 | 79.6 | model |
+| Model SFDR, stretch (dB) | 62 min | 91.88 | 92.65 | 80.55 | 79.59 | model |
 
 The project's own rows on the phase generator hold at every corner in the
 same run. kh_core passes DRC and LVS, and all four planted faults are
@@ -124,7 +124,7 @@ tables from the run. `make crossings` and `make mismatch` run the longer
 sweeps outside CI, whose figures the design notes record.
 
 The `signoff run` of both configurations behind the table, planted faults
-included, took 12.2 minutes of wall time on this machine's 8 cores and 66.7
+included, took 11.5 minutes of wall time on this machine's 8 cores and 64.3
 minutes of CPU time, within the 70 core-minutes that the plan allows. lin,
 func and acq run at ngspice's default reltol with a step cap, and the offset
 and atten testbenches ramp the supply in 0.5 us (design notes, section 5.5).
