@@ -137,10 +137,11 @@ C).
 
 Every transistor-level figure is taken with the extracted kh_core inside
 two whole cells, the other blocks being xschem netlists with junction areas.
-The run is the ``signoff run`` of both configurations on commit 4dcf6cb
-(11.5 minutes of wall time and 64.3 CPU-minutes on 8 cores, planted faults included). The signoff report labels the netlist of every row of the
-kernelhold configuration "schematic", while each deck's cells show kh_core
-taken from its extraction. The kh_core configuration labels the same acq
+The run is the ``signoff run`` of both configurations on commit 4dcf6cb,
+planted faults included, which took 11.5 minutes of wall time and 64.3
+CPU-minutes on 8 cores. The signoff report labels the netlist of every row
+of the kernelhold configuration "schematic", while each deck's cells show
+kh_core taken from its extraction. The kh_core configuration labels the same acq
 figures "layout". Model rows come from the model bench of the same run.
 
 .. include:: characteristics.rst
@@ -207,8 +208,8 @@ time constant tau over the sampling window, adds the differential injection
 gm_eff dq / (2 C_M), with C_M from equation (7) of Bernal, Cousineau and
 Lescure, "A Fully Differential CMOS Current Memory Cell for Space-Embedded
 Analog-to-Digital Converters" (IEEE Trans. Instrumentation and Measurement,
-section IV.B), adds the common-mode term
-(gm_p - gm_n) dv_cm, and applies the held gain of the drain resistance.
+section IV.B), adds the common-mode term (gm_p - gm_n) dv_cm, and applies
+the held gain of the drain resistance.
 The journal has withdrawn that article, so the model uses its equation and
 cites the technique to Wu, Cheng and Cho (section 1).
 

@@ -125,7 +125,9 @@ sweeps outside CI, whose figures the design notes record.
 
 The `signoff run` of both configurations behind the table, planted faults
 included, took 11.5 minutes of wall time on this machine's 8 cores and 64.3
-minutes of CPU time, within the 70 core-minutes that the plan allows. lin,
+minutes of CPU time, within the 70 core-minutes that the plan allows. The
+whole of `bash .ci/run` on commit 20c448a, in a fresh clone with an empty
+HOME, took 12.0 minutes of wall time and 65.3 minutes of CPU time. lin,
 func and acq run at ngspice's default reltol with a step cap, and the offset
 and atten testbenches ramp the supply in 0.5 us (design notes, section 5.5).
 
