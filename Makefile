@@ -47,7 +47,7 @@ demo: netlist layout
 	signoff sim signoff/kernelhold.toml lin --corner tt
 	tclsh tcl/demo.tcl build/signoff/kernelhold.sim.lin/spec/lin/tt/lin.dat
 
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Longer runs outside CI, whose figures the design notes record: lin, func and

@@ -107,13 +107,10 @@ foreach value [concat $gmp $gmn] {
     }
 }
 
+# The step's midpoint is at 12.5 ns, and the run ends 600 ns on.
 lassign [table::wave [sibling step.dat] 1] times source
 set times [lmap time $times {expr {$time * 1e9}}]
-set final [lindex $source end]
-set scale [expr {($final - [lindex $source 0]) / 8000.0}]
-if {$scale <= 0.0} {
-    error "model: the source difference did not follow the step"
-}
+lassign [settle::step $times $source 12.5 [lindex $times end] 8000.0 8.0] times source final scale
 set tau_ns [settle::constant $times $source $final [expr {16.0 * $scale}] \
     [expr {800.0 * $scale}] 12.5]
 
@@ -137,13 +134,8 @@ simulate hold
 lassign [table::wave [sibling hold.dat] 1] held delivered
 set delivered [lmap value $delivered {expr {$value * 1e9}}]
 
-# delivered = x (gain) + offset, where the offset is left out of the model
-set matrix {}
-foreach x $held {
-    lappend matrix [list 1.0 [expr {1000.0 * $x}] [expr {1000.0 * $x ** 2}] [expr {1000.0 * $x ** 3}]]
-}
-set solved [math::linearalgebra::leastSquaresSVD $matrix $delivered]
-set gain [lrange $solved 1 end]
+# delivered = offset + 1000 x gain(x), where the offset is left out of the model
+set gain [lmap c [lrange [polyfit $held $delivered 3] 1 end] {expr {$c / 1000.0}}]
 if {[polyval $gain 0.0] < 0.9 || [polyval $gain 0.0] > 1.1} {
     error "model: held gain [polyval $gain 0.0] is outside 0.9 to 1.1"
 }
@@ -209,7 +201,6 @@ set dq_fc [polyfit $xs $dq 3]
 set dvcm_off_uv [polyfit $xs $cmoff 2]
 set xs [lmap row $on {lindex $row 0}]
 set cmon [lmap row $on {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
-set dmon [lmap row $on {expr {[lindex $row 1] - [lindex $row 2]}}]
 set dvcm_on_uv [polyfit $xs $cmon 2]
 
 # ------------------------------------------------------------------------------
@@ -229,17 +220,25 @@ foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv gain} {
 puts $channel "end"
 close $channel
 
+# Runs the model, and returns its table and the hold capacitance it used.
 proc model {men mode} {
     set out [sibling model_${mode}_men$men.dat]
     set log [sibling model_${mode}_men$men.log]
     if {[catch {exec $::binary +params=$::params +men=$men +mode=$mode +out=$out > $log 2>@1} message]} {
         error "model: the model failed on $mode with men $men ($message), see $log"
     }
-    return $out
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {C_M ([-+0-9.eE]+) fF} $text -> capacitance]} {
+        error "model: $log gives no C_M"
+    }
+    return [list $out $capacitance]
 }
 
 set columns {index in_na out_na}
-set sweep [table::read [model 1 sweep] model_sweep $columns]
+lassign [model 1 sweep] table c_m
+set sweep [table::read $table model_sweep $columns]
 if {[llength $sweep] != 1025} {
     error "model: [llength $sweep] sweep points, not 1025"
 }
@@ -247,16 +246,14 @@ set inputs [table::column $sweep $columns in_na]
 set outputs [table::column $sweep $columns out_na]
 lassign [bestfit::worst $inputs $outputs] sig_err - model_gain
 
-set offsweep [table::read [model 0 sweep] model_sweep $columns]
+lassign [model 0 sweep] table c_m_off
+set offsweep [table::read $table model_sweep $columns]
 lassign [bestfit::worst [table::column $offsweep $columns in_na] \
     [table::column $offsweep $columns out_na]] sig_err_off
 
-set sine [model 1 sine]
+set sine [lindex [model 1 sine] 0]
 file copy -force $sine [sibling model_sine.dat]
 set sfdr [spectrum::sfdr $sine]
-
-set c_m [expr {$cg_ff + $c1_ff + $c3_ff + (($a_dm / 2.0) * $c3_ff - $c1_ff)
-    / ($co1_ff + $c1_ff + (1.0 + $a_dm / 2.0) * $co2_ff) * $c1_ff}]
 
 puts [format "sig_err_na = %.4f" $sig_err]
 puts [format "sfdr_db = %.2f" $sfdr]
@@ -271,7 +268,7 @@ puts [format "cg_ff = %.1f" $cg_ff]
 puts [format "co1_ff = %.1f" $co1_ff]
 puts [format "co2_ff = %.3f" $co2_ff]
 puts [format "c_m_pf = %.2f" [expr {$c_m / 1000.0}]]
-puts [format "attenuation = %.1f" [expr {$c_m / $c_off}]]
+puts [format "attenuation = %.1f" [expr {$c_m / $c_m_off}]]
 
 # ------------------------------------------------------------------------------
 # Transistor sweep at typical, as lin takes it
@@ -297,7 +294,7 @@ set columns {level in_na out_na t_ns gate_v vdd_v}
 set transistor [table::read [sibling lin.dat] lin $columns]
 set tin [table::column $transistor $columns in_na]
 set tout [table::column $transistor $columns out_na]
-lassign [bestfit::check $transistor $columns] - - tslope tintercept
+lassign [bestfit::check $transistor $columns] transistorError - tslope tintercept
 
 # The 17 levels lie on the 1025-point sweep, every 64th point.
 set min {}
@@ -318,6 +315,5 @@ foreach x $tin y $tout modelled $mout {
     set modelDeviation [expr {$modelled - $mintercept - $mslope * $x}]
     set agree [expr {max($agree, abs($modelDeviation - $transistorDeviation))}]
 }
-lassign [bestfit::worst $tin $tout] transistorError
 puts [format "agree_na = %.4f" $agree]
 puts [format "transistor_sig_err_na = %.4f" $transistorError]

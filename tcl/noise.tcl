@@ -7,58 +7,25 @@ foreach library {table noisesum} {
     source [file join $root tcl $library.tcl]
 }
 
-# Noise below about 1 / (2 pi 0.5 us) is common to the sample and the hold
-# that follows it, so it cancels and is left out of every part.
-set lowest [expr {1.0 / (2.0 * acos(-1.0) * 0.5e-6)}]
-
-proc spectrum {name} {
-    lassign [table::wave [file join $::env(SIGNOFF_DIR) $name.dat] 1] frequencies density
-    set kept {}
-    set power {}
-    foreach frequency $frequencies value $density {
-        if {$frequency >= $::lowest} {
-            lappend kept $frequency
-            lappend power [expr {$value * $value}]
-        }
-    }
-    return [list $kept $power]
-}
-
-# ------------------------------------------------------------------------------
-# Sampling network: transconductance and the next cell's response
-# ------------------------------------------------------------------------------
-
-lassign [noisesum::response [file join $env(SIGNOFF_DIR) response.dat]] gm response
-
-# Spectrum of a part seen through the next cell's sampling response.
-proc sampled {frequencies power scale} {
-    set weighted {}
-    foreach frequency $frequencies value $power {
-        if {![dict exists $::response $frequency]} {
-            error "noise: no response at $frequency Hz"
-        }
-        lappend weighted [expr {$value * $scale * [dict get $::response $frequency]}]
-    }
-    return $weighted
-}
-
 # ------------------------------------------------------------------------------
 # Parts, in nA rms of differential held current
 # ------------------------------------------------------------------------------
 
-lassign [spectrum frozen] frequencies power
-set frozen [expr {$gm * [noisesum::integrate $frequencies $power] * 1e9}]
+set parts [noisesum::parts $env(SIGNOFF_DIR)]
+proc rms {name} {
+    return [expr {[noisesum::integrate [dict get $::parts frequencies] [dict get $::parts $name]] * 1e9}]
+}
+set gm [dict get $parts gm]
+set frozen [rms frozen]
+set hold [rms hold]
+set output [rms output]
 
 # The X term alone holds the charge that S3 freezes on X (its own noise and
 # the amplifier's). It is correlated with the gate noise, so it is printed
 # as a share and not added to the frozen part.
-lassign [spectrum xterm] frequencies power
-set frozenX [expr {$gm * [noisesum::integrate $frequencies $power] * 1e9}]
+set frozenX [rms xterm]
 
-lassign [spectrum hold] frequencies power
-set hold [expr {[noisesum::integrate $frequencies [sampled $frequencies $power [expr {$gm * $gm}]]] * 1e9}]
-lassign [spectrum direct] frequencies power
-set output [expr {[noisesum::integrate $frequencies [sampled $frequencies $power 1.0]] * 1e9}]
+# A's output noise in hold holds the hold part, which is taken out.
 if {$output < $hold} {
     error "noise: output current noise $output nA is below its gate share $hold nA"
 }

@@ -3,7 +3,11 @@
 # ------------------------------------------------------------------------------
 
 namespace eval noisesum {
-    namespace export integrate total response
+    namespace export integrate total response parts
+
+    # Noise below about 1 / (2 pi 0.5 us) is common to a sample and the hold
+    # that follows it, so it cancels and is left out of every part.
+    variable lowest [expr {1.0 / (2.0 * acos(-1.0) * 0.5e-6)}]
 }
 
 # The sampling network's gate response (V per A of differential input),
@@ -59,4 +63,44 @@ proc noisesum::total {parts} {
         set sum [expr {$sum + $part * $part}]
     }
     return [expr {sqrt($sum)}]
+}
+
+# Held-current power densities (A^2/Hz) from the noise testbench's tables
+# in folder, from the lowest frequency kept up. frozen and xterm are gate
+# voltages while sampling, times gm_eff. hold is the gate voltage in hold and
+# output A's output current in hold, both through the next cell's sampling
+# response (hold times gm_eff too). Returns a dict of gm, frequencies and
+# one list for each part.
+proc noisesum::parts {folder} {
+    variable lowest
+    lassign [response [file join $folder response.dat]] gm response
+    set result [dict create gm $gm]
+    foreach name {frozen xterm hold output} file {frozen xterm hold direct} {
+        set path [file join $folder $file.dat]
+        lassign [table::wave $path 1] axis density
+        set kept {}
+        set power {}
+        foreach frequency $axis value $density {
+            if {$frequency < $lowest} {
+                continue
+            }
+            if {![dict exists $response $frequency]} {
+                error "$path: no response at $frequency Hz"
+            }
+            switch $name {
+                frozen - xterm {set weight [expr {$gm * $gm}]}
+                hold           {set weight [expr {$gm * $gm * [dict get $response $frequency]}]}
+                output         {set weight [dict get $response $frequency]}
+            }
+            lappend kept $frequency
+            lappend power [expr {$value * $value * $weight}]
+        }
+        if {![dict exists $result frequencies]} {
+            dict set result frequencies $kept
+        } elseif {$kept ne [dict get $result frequencies]} {
+            error "$path: frequencies differ from those of frozen.dat"
+        }
+        dict set result $name $power
+    }
+    return $result
 }

@@ -163,8 +163,7 @@ plot [join $commands {, }]"
 # Acquisition of the 8 uA step at every corner
 # ------------------------------------------------------------------------------
 
-# The same scaling as the acq bench's measurement: the source-resistor
-# difference in volts per nA of memory current comes from the whole step.
+# The acq bench's own scaling and settling time, from settle::step.
 proc plots::acquisition {} {
     variable corners
     variable build
@@ -178,19 +177,7 @@ proc plots::acquisition {} {
         lassign [table::wave [file join $folder acq_wave.dat] 1] times source
         set times [lmap time $times {expr {$time * 1e9}}]
 
-        set last [lsearch -real -sorted -bisect $times $end]
-        if {$last < 0 || [lindex $times end] < $end} {
-            error "[file join $folder acq_wave.dat]: ends before the sampling phase"
-        }
-        set times [lrange $times 0 $last]
-        set source [lrange $source 0 $last]
-        set before [lindex $source [lsearch -real -sorted -bisect $times [expr {$middle - 5.0}]]]
-        set final [lindex $source end]
-        set scale [expr {($final - $before) / $step}]
-        if {$scale <= 0.0} {
-            error "[file join $folder acq_wave.dat]: the source difference did not follow the step"
-        }
-        set acquisition [settle::band $times $source $final [expr {8.0 * $scale}] $middle]
+        lassign [settle::step $times $source $middle $end $step 8.0] times source final scale acquisition
 
         set points {}
         foreach time $times value $source {
@@ -228,64 +215,34 @@ plot [join $commands {, }]"
 # Noise estimate at tt
 # ------------------------------------------------------------------------------
 
-# The densities are those that the noise bench's measurement integrates, so
-# the parts are checked against its own figures.
+# The densities are the ones that the noise bench's measurement integrates,
+# from noisesum::parts.
 proc plots::noise {} {
-    variable root
     variable build
     set folder [folder noise tt]
-    set lowest [expr {1.0 / (2.0 * acos(-1.0) * 0.5e-6)}]
+    set lowest $noisesum::lowest
 
-    lassign [noisesum::response [file join $folder response.dat]] gm response
-
-    set parts [dict create]
-    foreach name {frozen hold direct} {
-        lassign [table::wave [file join $folder $name.dat] 1] axis density
-        set kept {}
-        set power {}
-        foreach frequency $axis value $density {
-            if {$frequency < $lowest} {
-                continue
-            }
-            if {![dict exists $response $frequency]} {
-                error "[file join $folder $name.dat]: no response at $frequency Hz"
-            }
-            switch $name {
-                frozen  {set weight [expr {$gm * $gm}]}
-                hold    {set weight [expr {$gm * $gm * [dict get $response $frequency]}]}
-                default {set weight [dict get $response $frequency]}
-            }
-            lappend kept $frequency
-            lappend power [expr {$value * $value * $weight}]
-        }
-        dict set parts $name [list $kept $power]
-    }
+    set parts [noisesum::parts $folder]
+    set kept [dict get $parts frequencies]
+    set holdPower [dict get $parts hold]
+    set outputPower [dict get $parts output]
 
     # The output noise of A in hold holds the hold part, which is taken out.
-    lassign [dict get $parts hold] kept holdPower
-    lassign [dict get $parts direct] kept outputPower
     set directPower {}
     foreach output $outputPower hold $holdPower {
         lappend directPower [expr {max(0.0, $output - $hold)}]
     }
-    dict set parts direct [list $kept $directPower]
     set output [noisesum::integrate $kept $outputPower]
     set hold [noisesum::integrate $kept $holdPower]
-    set rms [dict create frozen [expr {[noisesum::integrate {*}[dict get $parts frozen]] * 1e9}] \
-        hold [expr {$hold * 1e9}] direct [expr {sqrt($output ** 2 - $hold ** 2) * 1e9}]]
-
-    set ::env(SIGNOFF_DIR) $folder
-    set printed [exec tclsh [file join $root tcl noise.tcl] 2>@1]
-    foreach name {frozen hold direct} {
-        if {![regexp "${name}_na = (\\S+)" $printed -> figure] ||
-            abs([dict get $rms $name] - $figure) > 0.01 * $figure + 1e-3} {
-            error "noise: the $name part, [dict get $rms $name] nA, is not tcl/noise.tcl's"
-        }
+    if {$output < $hold} {
+        error "noise: output current noise is below its gate share"
     }
-    regexp {in_rms_na = (\S+)} $printed -> total
+    set rms [dict create frozen [expr {[noisesum::integrate $kept [dict get $parts frozen]] * 1e9}] \
+        hold [expr {$hold * 1e9}] direct [expr {sqrt($output ** 2 - $hold ** 2) * 1e9}]]
+    set total [noisesum::total [dict values $rms]]
 
     set points {}
-    foreach frequency $kept frozen [lindex [dict get $parts frozen] 1] \
+    foreach frequency $kept frozen [dict get $parts frozen] \
         hold $holdPower direct $directPower {
         lappend points [list $frequency [expr {sqrt($frozen) * 1e12}] \
             [expr {sqrt($hold) * 1e12}] [expr {sqrt($direct) * 1e12}] \

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval settle {
-    namespace export cross band
+    namespace export cross band constant step
 }
 
 # First time after start at which trace passes level in direction rise,
@@ -84,4 +84,27 @@ proc settle::constant {times trace final low high start} {
         error "settle: the trace does not approach its final value"
     }
     return [expr {-1.0 / $slope}]
+}
+
+# A step recorded as a trace in any unit that tracks the memory current
+# (times in ns). The part up to the end of the sampling phase is kept, and
+# its unit per nA comes from the whole step, from 5 ns before its midpoint
+# to the end. Returns the kept times and trace, the final value, the scale
+# and the time from the midpoint until the trace stays within tolerance
+# (nA) of its final value.
+proc settle::step {times trace middle end step tolerance} {
+    set last [lsearch -real -sorted -bisect $times $end]
+    if {$last < 0 || [lindex $times end] < $end} {
+        error "settle: the trace ends before the sampling phase does"
+    }
+    set times [lrange $times 0 $last]
+    set trace [lrange $trace 0 $last]
+    set before [lindex $trace [lsearch -real -sorted -bisect $times [expr {$middle - 5.0}]]]
+    set final [lindex $trace end]
+    set scale [expr {($final - $before) / $step}]
+    if {$scale <= 0.0} {
+        error "settle: the trace did not follow the step"
+    }
+    set settled [band $times $trace $final [expr {$tolerance * $scale}] $middle]
+    return [list $times $trace $final $scale $settled]
 }

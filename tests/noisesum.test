@@ -2,6 +2,8 @@
 # noisesum.test  integrated noise
 # ------------------------------------------------------------------------------
 
+set cases [file join [file dirname [info script]] cases]
+
 # Thermal noise of R into C on a log grid from 1 Hz to 1 THz, 100 points a
 # decade. Its integral is kT/C.
 proc resistorIntoCapacitor {resistance capacitance kelvin} {
@@ -71,3 +73,22 @@ test noisesum-response-zero {a table with no response at DC fails} -body {
 test noisesum-response-missing {a missing table fails} -body {
     noisesum::response [file join $cases noise_response_none.dat]
 } -returnCodes error -match glob -result {*missing}
+
+# ------------------------------------------------------------------------------
+# Parts of the estimate
+# ------------------------------------------------------------------------------
+
+# gm is 50 uS and the response powers are 1 and 0.01 at 1 and 10 MHz. The
+# 100 kHz point lies below the lowest frequency kept. Gate densities of 1
+# and 2 uV/rtHz and output densities of 1 and 3 pA/rtHz give these powers.
+test noisesum-parts-known {each part is weighted as it is integrated} -body {
+    set parts [noisesum::parts [file join $cases noise_parts]]
+    list [dict get $parts frequencies] \
+        {*}[lmap name {frozen xterm hold output} {
+            lmap value [dict get $parts $name] {format %.3e $value}
+        }]
+} -result {{1000000.0 10000000.0} {2.500e-21 1.000e-20} {2.500e-21 1.000e-20} {2.500e-21 1.000e-22} {1.000e-24 9.000e-26}}
+
+test noisesum-parts-gap {a part at a frequency with no response fails} -body {
+    noisesum::parts [file join $cases noise_parts_gap]
+} -returnCodes error -match glob -result {*hold.dat: no response at 2000000.0 Hz}

@@ -101,3 +101,26 @@ test settle-constant-doubled {a doubled time constant reads doubled} -body {
 test settle-constant-away {a trace moving away fails} -body {
     settle::constant {0 1 2 3} {1 2 4 8} 0.0 0.5 100.0 0.0
 } -returnCodes error -match glob -result {*does not approach*}
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+# The step of exponentialStep in volts, 0.2 mV per nA: the scale comes back
+# from the whole step and the settling time is the one in nA.
+test settle-step-scaled {a step in another unit settles as in nA} -body {
+    lassign [exponentialStep 35.0] times trace
+    set volts [lmap value $trace {expr {2e-4 * $value}}]
+    lassign [settle::step $times $volts 100.0 2000.0 8000.0 8.0] - - final scale settled
+    list [format %.4f $final] [format %.2e $scale] [format %.1f $settled]
+} -result {0.8000 2.00e-04 241.8}
+
+test settle-step-short {a trace that ends before the sampling phase fails} -body {
+    lassign [exponentialStep 35.0] times trace
+    settle::step $times $trace 100.0 2500.0 8000.0 8.0
+} -returnCodes error -match glob -result {*ends before the sampling phase*}
+
+test settle-step-inverted {a trace against the step fails} -body {
+    lassign [exponentialStep 35.0] times trace
+    settle::step $times [lmap value $trace {expr {-$value}}] 100.0 2000.0 8000.0 8.0
+} -returnCodes error -match glob -result {*did not follow the step}
