@@ -239,13 +239,15 @@ spectrum at tt is plotted below.
 =========
 
 The memory core (kh_core) is drawn by one Magic Tcl script,
-layout/kh_core.tcl, and measures 79.2 by 80.5 um. It holds the memory pair
+layout/kh_core.tcl, and measures 79.2 by 80.5 um (6375 um2 in the kh_core
+configuration's run of section 4). It holds the memory pair
 with its cascodes and split source resistors, the common-centroid C1/C2 and
 C3/C4 MIM arrays, S1/S2, S3/S4 with their dummies, and the output switches,
 mirrored about a vertical axis with the clocks entering on it. It is
-DRC-clean and matches its schematic in the run of section 4. The extracted
-X-to-Y capacitance is 1.02 fF on the p side and 1.04 fF on the n side,
-against C1/200 (3.2 fF).
+DRC-clean and matches its schematic in the run of section 4. Read from the
+extraction, the X-to-Y capacitance is 1.02 fF on the p side and 1.04 fF on
+the n side (design notes, section 8), against C1/200 (3.2 fF). The model's
+AC fit in the same run gives 1.009 fF for the half circuit at tt.
 
 .. image:: kh_core_layout.png
 

@@ -875,10 +875,12 @@ run cuts the inductors to 1 nH first.
 The DC transfer in hold needs the gates at their sampled voltages, and the
 AC runs need them free. The gates are forced from the sampling run's table
 by a B source behind a resistor of 1 mOhm for the DC sweep and 1 GOhm for
-the AC runs. The AC fit counts the 1 GOhm resistor's current. The fit of the
-eight unknowns (C1, C3, Cg, Co1, Co2 and three leakage conductances) leaves
-0.07 % of the injected current unexplained at tt, and it recovers Co2 of
-1.01 fF, the value read from the extraction (section 8).
+the AC runs. The AC fit counts the 1 GOhm resistor's current. In a hand run
+of the fit on the block runs at tt (extracted, with the kit's start-up
+file), the eight unknowns (C1, C3, Cg, Co1, Co2 and three leakage
+conductances) left 0.07 % of the injected current unexplained and gave Co2
+of 1.01 fF, the value read from the extraction (section 8). The model bench
+prints co2_ff 1.009 at tt in the run behind the README's table.
 
 9.3 S1 closing past the run at slow corners
 -------------------------------------------
@@ -893,9 +895,10 @@ run now ends 80 ns after the edge.
 
 The hold run starts from the sampling operating point and holds once, at
 five levels with Miller on and five with it off, to keep the model bench
-near one minute a corner. Its common-mode gate step
-with Miller on is 60 uV at zero input, where the atten testbench, three
-periods into a clocked run, finds 129 uV at +4 uA. The common-mode term
+near one minute a corner. In the run behind the README's table (extracted,
+tt) its common-mode gate step with Miller on is 60 uV at zero input and
+63 uV at +4 uA, where the atten testbench, three periods into a clocked
+run, finds 128 uV at +4 uA. The common-mode term
 (gm_p - gm_n) dv_cm is below 0.2 nA at full scale either way, so this
 difference is left in the model. A hand run of four clocked periods at zero
 input was first made without the kit's start-up file (section 5.4) and
@@ -934,3 +937,21 @@ With the loop on Y, S1's common-mode charge stays on the gates (cm_s1_uv
 (gm_p - gm_n) dv_cm term turns it into a held error that grows with the
 input. The model takes that step from its hold run, so its gain moves by
 0.0025. The atten row fails at 2.26, which is how CI catches the fault.
+
+9.6 One-point AC gain run
+-------------------------
+
+The amplifier gain was first read from ``ac lin 2 100 200``, which gave a
+single point, and the wave reader refused the table as shorter than two
+points, so the model bench failed at every corner. The run is now
+``ac lin 3 100 300`` and the gain is read at 100 Hz.
+
+9.7 Source-resistor fault under the power limit
+-----------------------------------------------
+
+The planted fault source_resistor_short first shortened the p-side resistor
+alone. ``signoff sim`` of power at tt on the patched copy gave 117.7 uW,
+under the 120 uW limit, so the fault was not caught. With both resistors
+ten times short, as a value copied to both sides would leave them, power
+reads 129.3 uW at tt (faults check of the run behind the README's table)
+and the row fails.
