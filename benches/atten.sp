@@ -20,14 +20,39 @@ vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 * vcm has settled from the ramp.
 vsig    sig 0 pwl(0 0  4.75u 0  4.755u 4  5.75u 4  5.755u -4  6.75u -4  6.755u 0)
 
+* The run is started by "run" from this line, not by a tran command, because
+* ngspice applies an option changed at a stop to the resumed run only then.
 .options method=gear reltol=3e-4
+.tran 0.5n 8.1u 0 1n
 .save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.xp) v(xa.xn) v(xa.phs_b)
 
 .control
 * Results are kept in shell variables, because vectors stay behind in the
 * plot of the run that made them.
 foreach run 0 1
-  tran 0.5n 8.1u 0 5n
+
+* ------------------------------------------------------------------------------
+* Run: Miller on with tight tolerances over the phases read, then off
+* ------------------------------------------------------------------------------
+
+* The Miller-on error is a fraction of a microvolt, below what the loose
+* setting resolves. The tight setting starts as A begins to sample +4 uA,
+* a whole sampling phase before the first reading, and holds until the
+* second hold phase has ended.
+  option reltol=3e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
+  if $run = 0
+    stop when time > 4.99u
+    run
+    delete all
+    option reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+    stop when time > 7.01u
+    resume
+    delete all
+    option reltol=3e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
+    resume
+  else
+    run
+  end
   meas tran supply find v(vdd) at=8u > /dev/null
   let threshold = 0.1 * supply
 
@@ -132,18 +157,30 @@ foreach run 0 1
   end
 end
 
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* The parts of E_on partly cancel at tt, which corners and mismatch need not
+* repeat, so the row takes the sum of their magnitudes. The signed sum is
+* printed beside it.
 let e_on_uv = $e_on * 1e6
 let e_off_uv = $e_off * 1e6
 let ratio = $e_off / $e_on
-let ei_on_na = $ei_on * 1e9
+let ei_on_sum_na = $ei_on * 1e9
+let ei_on_mag_na = abs($part_s3_na) + abs($part_s1_na) + abs($part_dm_na)
 let ei_off_na = $ei_off * 1e9
-let ratio_held = $ei_off / $ei_on
+let ratio_held = ei_off_na / ei_on_mag_na
+let ratio_held_sum = ei_off_na / ei_on_sum_na
+echo "note: Miller-on hold at reltol 1e-5, vntol 1e-9, abstol 1e-15, chgtol 1e-18, 1 ns step cap"
 echo "e_on_uv = $&e_on_uv"
 echo "e_off_uv = $&e_off_uv"
 echo "ratio = $&ratio"
-echo "ei_on_na = $&ei_on_na"
+echo "ei_on_na = $&ei_on_mag_na"
+echo "ei_on_sum_na = $&ei_on_sum_na"
 echo "ei_off_na = $&ei_off_na"
 echo "ratio_held = $&ratio_held"
+echo "ratio_held_sum = $&ratio_held_sum"
 echo "cm_s3_uv = $s3_uv"
 echo "cm_s1_uv = $s1_uv"
 echo "gm_skew_us = $skew_us"

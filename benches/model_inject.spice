@@ -1,67 +1,80 @@
 * ------------------------------------------------------------------------------
-* model_inject.spice  gate steps of one hold phase, Miller on and off
+* model_inject.spice  gate steps of the hold phase in the two-cell rig
 * ------------------------------------------------------------------------------
 
 .include spice/kh_cell.spice
-.include benches/replica.spice
+.include benches/rig.spice
 
-vsupply vdd 0 {vdd}
-irefa   vdd irefa 1u
-irefl   vdd irefl 1u
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
+vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 
-* The run starts sampling from its operating point, holds from 20 ns and
-* samples again from 520 ns.
-vclock  clock_d 0 pwl(0 {vdd} 20n {vdd} 25n 0 520n 0 525n {vdd})
-rclock  clock_d clk 1k
-vmen    men_d 0 dc {vdd}
-rmen    men_d men 1k
+* A samples +4, -4, +2, -2 and 0 uA in periods 5 to 9, each set while A
+* holds, so every hold phase read is one of the clocked, periodic state.
+vsig    sig 0 pwl(0 0  4.75u 0  4.755u 4  5.75u 4  5.755u -4  6.75u -4  6.755u 2
++ 7.75u 2  7.755u -2  8.75u -2  8.755u 0)
 
-* differential input in volts per uA, half a side each
-vlevel  level 0 dc 0
-gsp     0  dp level 0 0.5u
-gsn     dn 0  level 0 0.5u
-
-xa      vdd 0 irefa clk men dp dn op on              kh_cell
-vop     op ln 0
-von     on lp 0
-xload   vdd 0 irefl lp ln                            kh_replica
-
-.options method=gear reltol=1e-4
-.save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.phs_b) v(xa.phe)
+* The run is started by "run" from this line, not by a tran command, because
+* ngspice applies an option changed at a stop to the resumed run only then.
+.options method=gear reltol=3e-4
+.tran 0.5n 10.05u 0 1n
+.save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.phs_b)
 
 .control
 set num_threads=1
-op
-let level = v(vdd)
-set supply = "$&level"
 echo "# kernelhold table model_inject" > inject.dat
 echo "# columns men level_ua gatep_v gaten_v stepp_uv stepn_uv s1_open_ns s1_close_ns" >> inject.dat
+compose levels values 4 (-4) 2 (-2) 0
 
 foreach men 1 0
+  option reltol=3e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
   if $men = 1
-    alter vmen dc = $supply
+    alter vmen dc = 1
+
+* The Miller-on differential step is a fraction of a microvolt, so the
+* full-scale periods run at the tight setting of the atten testbench.
+    stop when time > 4.99u
+    run
+    delete all
+    option reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+    stop when time > 6.999u
+    resume
+    delete all
+    option reltol=3e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
+    resume
   else
     alter vmen dc = 0
+    run
   end
-  foreach x -4 -2 0 2 4
-    alter vlevel dc = $x
-    tran 0.2n 600n 0 2n
-    let middle = v(vdd)[0] / 2
-    meas tran opens when v(xa.phs_b)=middle rise=1 > /dev/null
-    meas tran closes when v(xa.phs_b)=middle fall=1 td=500n > /dev/null
-    meas tran pb find v(xa.xcore.gp) at=20n > /dev/null
-    meas tran nb find v(xa.xcore.gn) at=20n > /dev/null
+  meas tran supply find v(vdd) at=10u > /dev/null
+  let half = 0.5 * supply
+
+* ------------------------------------------------------------------------------
+* Gate steps from before the clock falls to the end of hold
+* ------------------------------------------------------------------------------
+
+  let k = 0
+  while k < 5
+    let before = (5.5 + k) * 1u - 1n
+    let after = (6 + k) * 1u
+    let late = after - 1n
+    meas tran opens when v(xa.phs_b)=$&half rise=1 td=$&before > /dev/null
+    meas tran closes when v(xa.phs_b)=$&half fall=1 td=$&late > /dev/null
+    meas tran pb find v(xa.xcore.gp) at=$&before > /dev/null
+    meas tran nb find v(xa.xcore.gn) at=$&before > /dev/null
+
 * Steps are read on each gate less its value before, because a
 * measurement keeps seven digits.
     let shiftp = v(xa.xcore.gp) - pb
     let shiftn = v(xa.xcore.gn) - nb
-    meas tran pa find shiftp at=519n > /dev/null
-    meas tran na find shiftn at=519n > /dev/null
+    meas tran pa find shiftp at=$&after > /dev/null
+    meas tran na find shiftn at=$&after > /dev/null
     let stepp = pa * 1e6
     let stepn = na * 1e6
-    let openns = opens * 1e9
-    let closens = closes * 1e9
-    echo "$men $x $&pb $&nb $&stepp $&stepn $&openns $&closens" >> inject.dat
+    let openns = (opens - before) * 1e9
+    let closens = (closes - before) * 1e9
+    let level = levels[k]
+    echo "$men $&level $&pb $&nb $&stepp $&stepn $&openns $&closens" >> inject.dat
+    let k = k + 1
   end
 end
 echo "# end 10" >> inject.dat

@@ -8,19 +8,22 @@ kernelhold noise: held-current noise estimate
 .include build/sub/kh_ota.spice
 .include build/sub/kh_bias.spice
 .include build/sub/kh_phase.spice
-.include benches/static.spice
-
-* Co1 is the amplifier-input node's own capacitance (input pair, S3, wiring),
-* an estimate. The frozen gate error is V_G - (1 + Co1/C1) V_X.
-.param co1 = 30f c1 = 0.8p
+.include benches/model_rig.spice
 
 iinp   0  dp dc 0 ac 0
 iinn   dn 0  dc 0 ac 0
 
-* noiseless combinations for the .noise outputs
-bfrozen frozen 0 v = (v(xcore.gp) - v(xcore.gn)) - (1 + co1 / c1) * (v(xpc) - v(xnc))
-bxterm  xterm  0 v = (1 + co1 / c1) * (v(xpc) - v(xnc))
-bheld   held   0 v = i(vop) - i(von)
+* Gate forcing for the capacitance runs in hold. At 1 TOhm it neither loads
+* the gates nor adds noise while the spectra are taken.
+vforcep forcep 0 dc 0
+vforcen forcen 0 dc 0
+rforcep forcep xcore.gp 1t
+rforcen forcen xcore.gn 1t
+
+* noiseless differential gate, X and output current for the .noise outputs
+egate  gate  0 xcore.gp xcore.gn 1
+ex     x     0 xpc xnc 1
+bheld  held  0 v = i(vop) - i(von)
 
 .options sparse
 
@@ -30,7 +33,7 @@ let level = v(vdd)
 set supply = "$&level"
 
 * ------------------------------------------------------------------------------
-* Sampling: frozen noise, its S3 share, and the sampling network's response
+* Sampling: gate and X spectra, and the sampling network's response
 * ------------------------------------------------------------------------------
 
 alter vphs dc = 0
@@ -38,22 +41,33 @@ alter vphe dc = $supply
 alter vpheb dc = 0
 alter vphh dc = $supply
 
-noise v(frozen) iinp dec 20 1 10g
+* The frozen gate error V_G - (1 + Co1/C1) V_X takes Co1 and C1 from the
+* capacitance runs below, so its spectrum is formed in the post script from
+* those of V_G, V_X and V_G - V_X.
+noise v(gate) iinp dec 20 1 10g
 setplot previous
-wrdata frozen.dat onoise_spectrum
-noise v(xterm) iinp dec 20 1 10g
+wrdata gate.dat onoise_spectrum
+noise v(x) iinp dec 20 1 10g
 setplot previous
-wrdata xterm.dat onoise_spectrum
+wrdata x.dat onoise_spectrum
+noise v(gate, x) iinp dec 20 1 10g
+setplot previous
+wrdata across.dat onoise_spectrum
 
 alter @iinp[acmag] = 0.5
 alter @iinn[acmag] = 0.5
 ac dec 20 1 10g
-let gate = v(xcore.gp) - v(xcore.gn)
-let gate_re = real(gate)
-let gate_im = imag(gate)
+let gate_re = real(v(gate))
+let gate_im = imag(v(gate))
 wrdata response.dat gate_re gate_im
 alter @iinp[acmag] = 0
 alter @iinn[acmag] = 0
+
+op
+let value = v(xcore.gp)
+set gate_p = "$&value"
+let value = v(xcore.gn)
+set gate_n = "$&value"
 
 * ------------------------------------------------------------------------------
 * Hold: gate noise from the amplifier loop, and the output current noise
@@ -64,11 +78,50 @@ alter vphe dc = 0
 alter vpheb dc = $supply
 alter vphh dc = 0
 
-noise v(xcore.gp, xcore.gn) iinp dec 20 1 10g
+noise v(gate) iinp dec 20 1 10g
 setplot previous
 wrdata hold.dat onoise_spectrum
 noise v(held) iinp dec 20 1 10g
 setplot previous
 wrdata direct.dat onoise_spectrum
+
+* ------------------------------------------------------------------------------
+* Hold: capacitances from injection at the gates, X and Y
+* ------------------------------------------------------------------------------
+
+* The gates are held at their sampling level through 1 GOhm, whose current
+* the fit accounts for.
+alter vforcep dc = $gate_p
+alter vforcen dc = $gate_n
+alter rforcep = 1g
+alter rforcen = 1g
+foreach place 1 2 3
+  if $place = 1
+    alter @igatep[acmag] = 1
+    alter @igaten[acmag] = 1
+  end
+  if $place = 2
+    alter @ibxp[acmag] = 1
+    alter @ibxn[acmag] = 1
+  end
+  if $place = 3
+    alter @iyp[acmag] = 1
+    alter @iyn[acmag] = 1
+  end
+  ac lin 3 1meg 3meg
+  let gr = real(v(xcore.gp) - v(xcore.gn)) / 2
+  let gi = imag(v(xcore.gp) - v(xcore.gn)) / 2
+  let xr = real(v(xpc) - v(xnc)) / 2
+  let xi = imag(v(xpc) - v(xnc)) / 2
+  let yr = real(v(yp) - v(yn)) / 2
+  let yi = imag(v(yp) - v(yn)) / 2
+  wrdata ac_{$place}.dat gr gi xr xi yr yi
+  alter @igatep[acmag] = 0
+  alter @igaten[acmag] = 0
+  alter @ibxp[acmag] = 0
+  alter @ibxn[acmag] = 0
+  alter @iyp[acmag] = 0
+  alter @iyn[acmag] = 0
+end
 .endc
 .end

@@ -37,19 +37,22 @@ proc bestfit::line {xs ys} {
     return [list $slope [expr {$meany - $slope * $meanx}]]
 }
 
-# Worst absolute deviation from the line, and the input where it lies.
+# Worst absolute deviation from the line, the input where it lies, the
+# line, and the deviation with its sign.
 proc bestfit::worst {xs ys} {
     lassign [line $xs $ys] slope intercept
     set worst -1.0
     set where {}
+    set signed {}
     foreach x $xs y $ys {
-        set deviation [expr {abs($y - $intercept - $slope * $x)}]
-        if {$deviation > $worst} {
-            set worst $deviation
+        set deviation [expr {$y - $intercept - $slope * $x}]
+        if {abs($deviation) > $worst} {
+            set worst [expr {abs($deviation)}]
             set where $x
+            set signed $deviation
         }
     }
-    return [list $worst $where $slope $intercept]
+    return [list $worst $where $slope $intercept $signed]
 }
 
 # ------------------------------------------------------------------------------
@@ -71,9 +74,9 @@ proc bestfit::check {rows columns} {
         }
     }
 
-    lassign [worst $inputs $outputs] deviation where slope intercept
+    lassign [worst $inputs $outputs] deviation where slope intercept signed
     if {$slope < 0.9 || $slope > 1.1} {
         error "bestfit: slope $slope is outside 0.9 to 1.1"
     }
-    return [list $deviation $where $slope $intercept]
+    return [list $deviation $where $slope $intercept $signed]
 }

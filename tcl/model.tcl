@@ -142,14 +142,7 @@ if {[polyval $gain 0.0] < 0.9 || [polyval $gain 0.0] > 1.1} {
 
 # Capacitances from the gate, X and Y injections, with the gate forced
 # through 1 GOhm
-set rows {}
-foreach place {1 2 3} {
-    lassign [table::wave [sibling ac_$place.dat] 6] frequencies gr gi xr xi yr yi
-    foreach f $frequencies gr $gr gi $gi xr $xr xi $xi yr $yr yi $yi {
-        lappend rows [list $place $f $gr $gi $xr $xi $yr $yi]
-    }
-}
-set fitted [capacitances $rows 1e9]
+set fitted [capacitances [injections $folder] 1e9]
 if {[dict get $fitted misfit] > 0.01} {
     error "model: capacitance fit leaves [format %.3g [dict get $fitted misfit]] of the injected current"
 }

@@ -5,7 +5,7 @@
 package require math::linearalgebra
 
 namespace eval modelfit {
-    namespace export polyfit polyval polyslope capacitances
+    namespace export polyfit polyval polyslope capacitances injections
 }
 
 # ------------------------------------------------------------------------------
@@ -113,4 +113,18 @@ proc modelfit::capacitances {rows forcing} {
         dict set result $name $value
     }
     return $result
+}
+
+# Rows for capacitances from the tables ac_1.dat to ac_3.dat in folder, as
+# a testbench writes them with wrdata (gate, X and Y, real and imaginary).
+proc modelfit::injections {folder} {
+    set rows {}
+    foreach place {1 2 3} {
+        set path [file join $folder ac_$place.dat]
+        lassign [table::wave $path 6] frequencies gr gi xr xi yr yi
+        foreach f $frequencies gr $gr gi $gi xr $xr xi $xi yr $yr yi $yi {
+            lappend rows [list $place $f $gr $gi $xr $xi $yr $yi]
+        }
+    }
+    return $rows
 }

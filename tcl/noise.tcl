@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {table noisesum} {
+foreach library {table modelfit noisesum} {
     source [file join $root tcl $library.tcl]
 }
 
@@ -11,7 +11,8 @@ foreach library {table noisesum} {
 # Parts, in nA rms of differential held current
 # ------------------------------------------------------------------------------
 
-set parts [noisesum::parts $env(SIGNOFF_DIR)]
+set capacitances [noisesum::factor $env(SIGNOFF_DIR)]
+set parts [noisesum::parts $env(SIGNOFF_DIR) [dict get $capacitances factor]]
 proc rms {name} {
     return [expr {[noisesum::integrate [dict get $::parts frequencies] [dict get $::parts $name]] * 1e9}]
 }
@@ -38,3 +39,5 @@ puts [format "frozen_x_na = %.4f" $frozenX]
 puts [format "hold_na = %.4f" $hold]
 puts [format "direct_na = %.4f" $direct]
 puts [format "gm_eff_us = %.3f" [expr {$gm * 1e6}]]
+puts [format "c1_ff = %.1f" [dict get $capacitances c1]]
+puts [format "co1_ff = %.1f" [dict get $capacitances co1]]

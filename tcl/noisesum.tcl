@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval noisesum {
-    namespace export integrate total response parts
+    namespace export integrate total response parts factor
 
     # Noise below about 1 / (2 pi 0.5 us) is common to a sample and the hold
     # that follows it, so it cancels and is left out of every part.
@@ -66,20 +66,27 @@ proc noisesum::total {parts} {
 }
 
 # Held-current power densities (A^2/Hz) from the noise testbench's tables
-# in folder, from the lowest frequency kept up. frozen and xterm are gate
-# voltages while sampling, times gm_eff. hold is the gate voltage in hold and
-# output A's output current in hold, both through the next cell's sampling
-# response (hold times gm_eff too). Returns a dict of gm, frequencies and
-# one list for each part.
-proc noisesum::parts {folder} {
+# in folder, from the lowest frequency kept up. The frozen part is the gate
+# voltage less factor times X while sampling, formed from the densities of
+# V_G, V_X and V_G - V_X, whose difference carries their correlation. The X
+# term is factor times V_X alone. Both are taken times gm_eff. hold is the
+# gate voltage in hold and output A's output current in hold, both through
+# the next cell's sampling response (hold times gm_eff too). Returns a dict
+# of gm, frequencies and one list for each part.
+proc noisesum::parts {folder factor} {
     variable lowest
+    if {![string is double -strict $factor] || $factor < 1.0 || $factor > 10.0} {
+        error "noisesum: frozen factor '$factor' is not between 1 and 10"
+    }
     lassign [response [file join $folder response.dat]] gm response
     set result [dict create gm $gm]
-    foreach name {frozen xterm hold output} file {frozen xterm hold direct} {
+    set frequencies {}
+    set densities [dict create]
+    foreach file {gate x across hold direct} {
         set path [file join $folder $file.dat]
         lassign [table::wave $path 1] axis density
         set kept {}
-        set power {}
+        set values {}
         foreach frequency $axis value $density {
             if {$frequency < $lowest} {
                 continue
@@ -87,20 +94,53 @@ proc noisesum::parts {folder} {
             if {![dict exists $response $frequency]} {
                 error "$path: no response at $frequency Hz"
             }
-            switch $name {
-                frozen - xterm {set weight [expr {$gm * $gm}]}
-                hold           {set weight [expr {$gm * $gm * [dict get $response $frequency]}]}
-                output         {set weight [dict get $response $frequency]}
-            }
             lappend kept $frequency
-            lappend power [expr {$value * $value * $weight}]
+            lappend values $value
         }
-        if {![dict exists $result frequencies]} {
-            dict set result frequencies $kept
-        } elseif {$kept ne [dict get $result frequencies]} {
-            error "$path: frequencies differ from those of frozen.dat"
+        if {$frequencies eq {}} {
+            set frequencies $kept
+        } elseif {$kept ne $frequencies} {
+            error "$path: frequencies differ from those of gate.dat"
         }
-        dict set result $name $power
+        dict set densities $file $values
+    }
+    dict set result frequencies $frequencies
+
+    foreach name {frozen xterm hold output} {
+        dict set result $name {}
+    }
+    foreach frequency $frequencies gate [dict get $densities gate] x [dict get $densities x] \
+        across [dict get $densities across] hold [dict get $densities hold] \
+        output [dict get $densities direct] {
+        set gate [expr {$gate * $gate}]
+        set x [expr {$x * $x}]
+        set correlation [expr {($gate + $x - $across * $across) / 2.0}]
+        set frozen [expr {$gate + $factor * $factor * $x - 2.0 * $factor * $correlation}]
+
+        # A density formed as a difference may land a rounding below zero.
+        if {$frozen < -1e-9 * ($gate + $factor * $factor * $x)} {
+            error "noisesum: frozen density $frozen V^2/Hz at $frequency Hz is negative"
+        }
+        set weight [dict get $response $frequency]
+        dict lappend result frozen [expr {max(0.0, $frozen) * $gm * $gm}]
+        dict lappend result xterm [expr {$factor * $factor * $x * $gm * $gm}]
+        dict lappend result hold [expr {$hold * $hold * $gm * $gm * $weight}]
+        dict lappend result output [expr {$output * $output * $weight}]
     }
     return $result
+}
+
+# C1 and Co1 (fF) from the capacitance runs in folder, with the gates forced
+# through 1 GOhm, and the frozen factor 1 + Co1 / C1. Needs modelfit.
+proc noisesum::factor {folder} {
+    set fitted [modelfit::capacitances [modelfit::injections $folder] 1e9]
+    if {[dict get $fitted misfit] > 0.01} {
+        error "noisesum: capacitance fit leaves [format %.3g [dict get $fitted misfit]] of the injected current"
+    }
+    set c1 [dict get $fitted c1]
+    set co1 [dict get $fitted co1]
+    if {$c1 <= 0.0 || $co1 <= 0.0} {
+        error "noisesum: fitted C1 $c1 fF and Co1 $co1 fF must both be positive"
+    }
+    return [dict create c1 $c1 co1 $co1 factor [expr {1.0 + $co1 / $c1}]]
 }

@@ -12,7 +12,7 @@ namespace eval plots {
     variable run     {}
 }
 
-foreach library {table bestfit settle noisesum spectrum} {
+foreach library {table bestfit settle modelfit noisesum spectrum} {
     source [file join $plots::root tcl $library.tcl]
 }
 
@@ -173,7 +173,7 @@ proc plots::acquisition {} {
         set folder [folder acq $corner]
         lappend folders $folder
         lassign [lindex [table::read [file join $folder acq.dat] acq \
-            {step_mid_ns phase_end_ns step_na}] 0] middle end step
+            {edge_ns s1_close_ns phase_end_ns step_na}] 0] edge middle end step
         lassign [table::wave [file join $folder acq_wave.dat] 1] times source
         set times [lmap time $times {expr {$time * 1e9}}]
 
@@ -193,8 +193,8 @@ proc plots::acquisition {} {
     }
 
     draw acquisition "
-set title 'Acquisition of an 8 uA differential step'
-set xlabel 'Time from the step''s midpoint (ns)'
+set title 'Acquisition of an 8 uA differential step in operation'
+set xlabel 'Time from S1 closing (ns)'
 set ylabel 'Memory current error (nA, magnitude)'
 set logscale y
 set format y '%g'
@@ -205,9 +205,10 @@ set arrow 1 from graph 0, first 8 to graph 1, first 8 nohead dt 2 lw 1.5 lc rgb 
 set label 1 '8 nA' at graph 0.02, first 11 textcolor rgb '#606060'
 plot [join $commands {, }]"
 
-    return "Acquisition of a -4 to +4 uA step at tt, ss_cold, ss_hot and ff_hot, as the\
-        magnitude of the memory current's error against its value at the end of the\
-        2 us sampling phase. The legend gives the time to stay within 8 nA.\
+    return "Acquisition in operation at tt, ss_cold, ss_hot and ff_hot: the cell held -4 uA\
+        and samples +4 uA. The curves give the magnitude of the memory current's error\
+        against its value at the end of the 2 us sampling phase, from the instant S1\
+        closes. The legend gives the time to stay within 8 nA.\
         [origin acq $folders]"
 }
 
@@ -222,7 +223,7 @@ proc plots::noise {} {
     set folder [folder noise tt]
     set lowest $noisesum::lowest
 
-    set parts [noisesum::parts $folder]
+    set parts [noisesum::parts $folder [dict get [noisesum::factor $folder] factor]]
     set kept [dict get $parts frequencies]
     set holdPower [dict get $parts hold]
     set outputPower [dict get $parts output]

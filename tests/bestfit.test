@@ -40,6 +40,14 @@ test bestfit-swapped-phase {a reading with the output switch open fails} -body {
     linFigures lin_swapped.dat
 } -returnCodes error -match glob -result {*output switch open*}
 
+test bestfit-mid-rail {a reading with the output switch's gate at mid-rail fails} -body {
+    linFigures lin_midrail.dat
+} -returnCodes error -match glob -result {*at -3500.0 nA taken with the output switch open}
+
+test bestfit-inverted {an inverted sweep fails on its slope} -body {
+    linFigures lin_inverted.dat
+} -returnCodes error -match glob -result {*slope -1.0* is outside 0.9 to 1.1}
+
 # ------------------------------------------------------------------------------
 # Worst deviation in either order
 # ------------------------------------------------------------------------------
@@ -56,10 +64,16 @@ test bestfit-worst-last {worst deviation listed last} -body {
     list [format %.3f $deviation] [format %.0f $where]
 } -result {12.000 1000}
 
-test bestfit-worst-sign {a negative deviation larger than the positive ones wins} -body {
-    lassign [bestfit::worst {-1 0 1 2} {-1 0.2 1 1.6}] deviation
-    expr {$deviation > 0.1}
-} -result 1
+# Deviations of -12, -2, +5 and +9 nA, the worst negative and in mid-list.
+test bestfit-worst-negative {a negative worst deviation keeps its sign and place} -body {
+    lassign [linFigures lin_negative.dat] deviation where slope intercept signed
+    list [format %.3f $deviation] [format %.0f $where] [format %.3f $signed]
+} -result {12.000 1000 -12.000}
+
+test bestfit-worst-positive {a positive worst deviation keeps its sign} -body {
+    lassign [linFigures lin_order_b.dat] deviation where slope intercept signed
+    format %.3f $signed
+} -result 12.000
 
 # ------------------------------------------------------------------------------
 # Broken tables

@@ -79,16 +79,32 @@ test noisesum-response-missing {a missing table fails} -body {
 # ------------------------------------------------------------------------------
 
 # gm is 50 uS and the response powers are 1 and 0.01 at 1 and 10 MHz. The
-# 100 kHz point lies below the lowest frequency kept. Gate densities of 1
-# and 2 uV/rtHz and output densities of 1 and 3 pA/rtHz give these powers.
+# 100 kHz point lies below the lowest frequency kept. V_G and V_X are fully
+# correlated, 2 and 1 uV/rtHz at 1 MHz and twice that at 10 MHz, so with a
+# factor of 1.5 the frozen density is (2 - 1.5)^2 = 0.25 pV^2/Hz, not the
+# 6.25 of uncorrelated parts or the 12.25 of a swapped sign. Gate densities
+# of 1 and 2 uV/rtHz in hold and output densities of 1 and 3 pA/rtHz give
+# the other powers.
 test noisesum-parts-known {each part is weighted as it is integrated} -body {
-    set parts [noisesum::parts [file join $cases noise_parts]]
+    set parts [noisesum::parts [file join $cases noise_parts] 1.5]
     list [dict get $parts frequencies] \
         {*}[lmap name {frozen xterm hold output} {
             lmap value [dict get $parts $name] {format %.3e $value}
         }]
-} -result {{1000000.0 10000000.0} {2.500e-21 1.000e-20} {2.500e-21 1.000e-20} {2.500e-21 1.000e-22} {1.000e-24 9.000e-26}}
+} -result {{1000000.0 10000000.0} {6.250e-22 2.500e-21} {5.625e-21 2.250e-20} {2.500e-21 1.000e-22} {1.000e-24 9.000e-26}}
 
 test noisesum-parts-gap {a part at a frequency with no response fails} -body {
-    noisesum::parts [file join $cases noise_parts_gap]
+    noisesum::parts [file join $cases noise_parts_gap] 1.5
 } -returnCodes error -match glob -result {*hold.dat: no response at 2000000.0 Hz}
+
+test noisesum-parts-impossible {a correlation above its bound fails} -body {
+    noisesum::parts [file join $cases noise_parts_impossible] 1.5
+} -returnCodes error -match glob -result {*frozen density * is negative}
+
+test noisesum-parts-factor {a frozen factor below 1 fails} -body {
+    noisesum::parts [file join $cases noise_parts] 0.5
+} -returnCodes error -match glob -result {*frozen factor '0.5' is not between 1 and 10}
+
+test noisesum-parts-missing {a missing spectrum fails} -body {
+    noisesum::parts [file join $cases noise_parts_none] 1.5
+} -returnCodes error -match glob -result {*missing}
