@@ -93,23 +93,41 @@ layout-png: layout
 # Real-number model
 # ------------------------------------------------------------------------------
 
-MODEL_SOURCES := $(sort $(wildcard model/*.sv))
+MODEL_PACKAGE := model/kh_model.sv
+CHAIN_SOURCES := $(MODEL_PACKAGE) model/kh_cell_real.sv model/kh_chain_tb.sv
+CHAINS        := build/model/kh_chain_tb build/model/kh_chain_lossy_tb
 
 .PHONY: model
 
-model: build/model/kh_model_tb
+model: build/model/kh_model_tb $(CHAINS)
 
 # One build job. gcc 12 can miscompile under -march=native, so the compiler
 # flags are cleared to keep any from the environment out of the build. The
 # package is named after the file and its class after the cell, hence no
 # DECLFILENAME.
-build/model/kh_model_tb: $(MODEL_SOURCES)
+VERILATE = CXXFLAGS= CPPFLAGS= verilator --binary -Wall -Wno-DECLFILENAME -j 1 --build-jobs 1
+
+build/model/kh_model_tb: $(MODEL_PACKAGE) model/kh_model_tb.sv
 	@mkdir -p build/model
 	@rm -f $@
-	CXXFLAGS= CPPFLAGS= verilator --binary -Wall -Wno-DECLFILENAME \
-	    -j 1 --build-jobs 1 --top-module kh_model_tb \
-	    --Mdir build/model/obj -o $(CURDIR)/$@ $(MODEL_SOURCES)
+	$(VERILATE) --top-module kh_model_tb \
+	    --Mdir build/model/obj -o $(CURDIR)/$@ $^
 	@test -x $@ || { echo "kh_model_tb was not built"; exit 1; }
+
+# Two cells with real ports in a chain. The parameter file is a module
+# parameter, fixed when the testbench is built, so the lossy copy whose gain
+# is out of budget has a build of its own.
+
+build/model/kh_chain_tb:       CHAIN_PARAMS := tests/cases/model_tt.params
+build/model/kh_chain_lossy_tb: CHAIN_PARAMS := tests/cases/model_lossy.params
+
+$(CHAINS): $(CHAIN_SOURCES)
+	@mkdir -p build/model
+	@rm -f $@
+	$(VERILATE) --top-module kh_chain_tb --timescale 1ns/1ps \
+	    -GPARAMS='"$(abspath $(CHAIN_PARAMS))"' \
+	    --Mdir $@.obj -o $(CURDIR)/$@ $(CHAIN_SOURCES)
+	@test -x $@ || { echo "$@ was not built"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -87,7 +87,7 @@ package kh_model;
   endfunction
 
   // Coefficients in ascending powers of x.
-  function automatic real poly(coefficients_t c, real x);
+  function automatic real poly(const ref coefficients_t c, input real x);
     real sum = 0.0;
 
     for (int k = c.size() - 1; k >= 0; k--) sum = sum * x + c[k];
@@ -102,7 +102,7 @@ package kh_model;
 
     // Corner parameters
     string         corner;
-    real           tau_ns;
+    real           c_g_ff;
     real           sample_ns;
     real           a_dm;
     real           c1_ff;
@@ -118,13 +118,29 @@ package kh_model;
     coefficients_t gain;
 
     // Static pin and state
+    string         parameter_file;
     bit            men;
     real           c_m_ff;
-    real           i_s;
+    real           step_ns;
+    real           side_p;
+    real           side_n;
+    real           last_in;
+    bit            fresh;
 
     function new(string path, bit enable);
-      men = enable;
+      parameter_file = path;
       load(path);
+      miller(enable);
+
+      step_ns = 1.0;
+      side_p  = 0.0;
+      side_n  = 0.0;
+      last_in = 0.0;
+      fresh   = 1;
+    endfunction
+
+    function void miller(bit enable);
+      men = enable;
 
       // Hold capacitance with Miller on, equation (7) in section IV.B of "A Fully
       // Differential CMOS Current Memory Cell for Space-Embedded Analog-to-Digital
@@ -136,42 +152,122 @@ package kh_model;
         c_m_ff += ((a_dm / 2.0) * c3_ff - c1_ff)
                 / (co1_ff + c1_ff + (1.0 + a_dm / 2.0) * co2_ff) * c1_ff;
       if (!(c_m_ff > 0.0 && c_m_ff < 1.0e300))
-        $fatal(1, "%s: hold capacitance %g fF with men %0d is not positive", path, c_m_ff, men);
-
-      i_s = 0.0;
+        $fatal(1, "%s: hold capacitance %g fF with men %0d is not positive",
+               parameter_file, c_m_ff, men);
     endfunction
 
     function string summary();
-      return $sformatf("corner %s, men %0d, C_M %.3f fF", corner, men, c_m_ff);
+      return $sformatf("corner %s, men %0d, C_M %.3f fF, tau_p %.3f ns, tau_n %.3f ns at zero",
+                       corner, men, c_m_ff, tau(1, 0.0), tau(0, 0.0));
     endfunction
 
-    // One sample and hold, currents in nA.
-    function real sample(real i_in);
+    // --------------------------------------------------------------------------
+    // Tracking
+    // --------------------------------------------------------------------------
+
+    // Time constant of one side at the differential level x (uA) that its
+    // own current stands for.
+    function real tau(bit p_side, real x);
+      real gm;
+
+      gm = p_side ? poly(gm_p_us, x) : poly(gm_n_us, x);
+      if (!(gm > 0.0 && gm < 1.0e300))
+        $fatal(1, "%s: gm_%s %g uS at %g uA is not positive",
+               parameter_file, p_side ? "p" : "n", gm, x + 0.0);
+      return c_g_ff / gm;
+    endfunction
+
+    // Exact first-order response to an input that moves linearly from one
+    // value to the other over h.
+    function real settle(real state, real from, real to, real h, real time_constant);
+      real decay;
+
+      decay = $exp(-h / time_constant);
+      return to + (state - from) * decay - (to - from) * time_constant / h * (1.0 - decay);
+    endfunction
+
+    // Side p follows half the input and side n minus half. The time constant
+    // is taken again at the midpoint of each sub-step.
+    function real advance(bit p_side, real state, real from, real to, real h);
+      real scale;
+      real guess;
+
+      scale = p_side ? 2.0e-3 : -2.0e-3;
+      guess = settle(state, from, to, h, tau(p_side, scale * state));
+      return settle(state, from, to, h, tau(p_side, scale * (state + guess) / 2.0));
+    endfunction
+
+    // Tracks for dt_ns while the input moves linearly from the previous
+    // call's value to i_in_na, in sub-steps of step_ns at most. The first call
+    // after a hold takes its input as constant, and dt_ns = 0 only sets it.
+    function void track(real i_in_na, real dt_ns);
+      int  count;
+      real h;
+      real from;
+      real to;
+
+      if (fresh) last_in = i_in_na;
+      fresh = 0;
+      if (!(dt_ns >= 0.0 && dt_ns < 1.0e9))
+        $fatal(1, "%s: tracking step of %g ns", parameter_file, dt_ns);
+      if (!(step_ns > 0.0)) $fatal(1, "%s: sub-step of %g ns", parameter_file, step_ns);
+
+      // The small allowance keeps rounding in dt_ns from adding a sub-step.
+      count = int'($ceil(dt_ns / step_ns - 1.0e-9));
+      if (count > 100000000)
+        $fatal(1, "%s: %g ns takes too many sub-steps", parameter_file, dt_ns);
+      h = count > 0 ? dt_ns / count : 0.0;
+
+      for (int k = 1; k <= count; k++) begin
+        from   = last_in + (i_in_na - last_in) * (k - 1) / count;
+        to     = last_in + (i_in_na - last_in) * k / count;
+        side_p = advance(1, side_p, from / 2.0, to / 2.0, h);
+        side_n = advance(0, side_n, -from / 2.0, -to / 2.0, h);
+      end
+      last_in = i_in_na;
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Hold
+    // --------------------------------------------------------------------------
+
+    // Opens the sampling switch and returns the held output in nA. The held
+    // side currents, injection included, are where the next window starts.
+    function real hold();
       real x;
       real gm_p;
       real gm_n;
       real dv_dm;
       real dv_cm;
-      real e_dm;
-      real e_cm;
+      real e_p;
+      real e_n;
 
-      // Settling
-      i_s = i_in + (i_s - i_in) * $exp(-sample_ns / tau_ns);
-      x   = i_s / 1000.0;
+      x = (side_p - side_n) / 1000.0;
 
       // Transconductance at the held current
       gm_p = poly(gm_p_us, x);
       gm_n = poly(gm_n_us, x);
 
-      // Differential injection, equation (4) of the same article
+      // Differential injection, equation (4) of the same article, and the
+      // common-mode step, each side through its own gm. Half the differential
+      // step in V gives uA against gm in uS, and the common-mode step in uV
+      // gives pA.
       dv_dm = poly(dq_fc, x) / (2.0 * c_m_ff);
-      e_dm  = (gm_p + gm_n) / 2.0 * dv_dm * 1000.0;
-
-      // Common-mode step through the gm difference
       dv_cm = men ? poly(dvcm_on_uv, x) : poly(dvcm_off_uv, x);
-      e_cm  = (gm_p - gm_n) * dv_cm / 1000.0;
+      e_p   = gm_p * (dv_dm * 500.0 + dv_cm / 1000.0);
+      e_n   = gm_n * (-dv_dm * 500.0 + dv_cm / 1000.0);
 
-      return poly(gain, x) * (i_s + e_dm + e_cm);
+      side_p += e_p;
+      side_n += e_n;
+      fresh   = 1;
+      return poly(gain, x) * (side_p - side_n);
+    endfunction
+
+    // One window of sample_ns at a constant input, then hold.
+    function real sample(real i_in_na);
+      track(i_in_na, 0.0);
+      track(i_in_na, sample_ns);
+      return hold();
     endfunction
 
     // --------------------------------------------------------------------------
@@ -179,7 +275,7 @@ package kh_model;
     // --------------------------------------------------------------------------
 
     function void load(string path);
-      string  keys[15] = '{"corner", "tau_ns", "sample_ns", "a_dm", "c1_ff", "c3_ff",
+      string  keys[15] = '{"corner", "c_g_ff", "sample_ns", "a_dm", "c1_ff", "c3_ff",
                            "co1_ff", "co2_ff", "cg_ff", "gm_p_us", "gm_n_us", "dq_fc",
                            "dvcm_on_uv", "dvcm_off_uv", "gain"};
       bit     seen[string];
@@ -233,7 +329,7 @@ package kh_model;
           if (words.size() != 2) $fatal(1, "%s: %s takes exactly one value", where, key);
           case (key)
             "corner":    corner    = words[1];
-            "tau_ns":    tau_ns    = number(words[1], where);
+            "c_g_ff":    c_g_ff    = number(words[1], where);
             "sample_ns": sample_ns = number(words[1], where);
             "a_dm":      a_dm      = number(words[1], where);
             "c1_ff":     c1_ff     = number(words[1], where);
@@ -255,7 +351,7 @@ package kh_model;
       if (!ended) $fatal(1, "%s: truncated, no end line", path);
       foreach (keys[k])
         if (!seen.exists(keys[k])) $fatal(1, "%s: %s is missing", path, keys[k]);
-      if (!(tau_ns > 0.0)) $fatal(1, "%s: tau_ns %g is not positive", path, tau_ns);
+      if (!(c_g_ff > 0.0)) $fatal(1, "%s: c_g_ff %g is not positive", path, c_g_ff);
       if (!(sample_ns > 0.0)) $fatal(1, "%s: sample_ns %g is not positive", path, sample_ns);
     endfunction
 

@@ -6,6 +6,7 @@ set cases [file join [file dirname [info script]] cases]
 set modelBinary [file join $root build model kh_model_tb]
 set modelRuns [file join $root build model runs]
 set modelColumns {index in_na out_na}
+set chainBinaries [file join $root build model]
 
 # A missing binary is an error, so every test that needs it fails.
 proc modelBinary {} {
@@ -15,22 +16,29 @@ proc modelBinary {} {
     return $::modelBinary
 }
 
-proc modelRun {params men mode} {
+# Extra plusargs such as +points=64 name the table too.
+proc modelTable {params men mode extra} {
+    set name [file rootname $params]_men${men}_$mode[string map {+ _ = ""} [join $extra ""]]
+    return [file join $::modelRuns $name.dat]
+}
+
+proc modelRun {params men mode args} {
     set binary [modelBinary]
     file mkdir $::modelRuns
-    set out [file join $::modelRuns [file rootname $params]_men${men}_$mode.dat]
+    set out [modelTable $params $men $mode $args]
     file delete $out
-    exec $binary +params=[file join $::cases $params] +men=$men +mode=$mode +out=$out 2>@1
+    exec $binary +params=[file join $::cases $params] +men=$men +mode=$mode +out=$out {*}$args 2>@1
     return [table::read $out model_$mode $::modelColumns]
 }
 
 # Exit code and fatal message of a run that must fail.
-proc modelFailure {params men} {
+proc modelFailure {params men {mode sweep} args} {
     set binary [modelBinary]
     file mkdir $::modelRuns
     set out [file join $::modelRuns failure.dat]
     set status [catch {
-        exec $binary +params=[file join $::cases $params] +men=$men +mode=sweep +out=$out 2>@1
+        exec $binary +params=[file join $::cases $params] +men=$men +mode=$mode +out=$out \
+            {*}$args 2>@1
     } message options]
     if {!$status} {
         return "exit 0"
@@ -43,6 +51,23 @@ proc modelFailure {params men} {
     return "exit $code: $message"
 }
 
+# Exit status and log of a chain testbench.
+proc chainRun {name} {
+    set binary [file join $::chainBinaries $name]
+    if {![file executable $binary]} {
+        error "$binary is not built (make model)"
+    }
+    set status [catch {exec $binary 2>@1} log options]
+    if {$status} {
+        lassign [dict get $options -errorcode] kind process code
+        if {$kind ne "CHILDSTATUS"} {
+            error "$name: $log"
+        }
+        return [list "exit $code" $log]
+    }
+    return [list "exit 0" $log]
+}
+
 # Held-current error, output less input, at every row.
 proc modelErrors {rows} {
     set errors {}
@@ -51,6 +76,19 @@ proc modelErrors {rows} {
         lappend errors [expr {$output - $input}]
     }
     return $errors
+}
+
+# Complex bin k of a real record.
+proc modelBin {values k} {
+    lassign [spectrum::fft $values [lrepeat [llength $values] 0.0]] re im
+    return [list [lindex $re $k] [lindex $im $k]]
+}
+
+# Third harmonic over the fundamental of a 64-point sine of 31 cycles,
+# whose third harmonic folds into bin 29.
+proc modelThird {rows} {
+    set levels [spectrum::amplitudes [table::column $rows $::modelColumns out_na]]
+    return [expr {[lindex $levels 29] / [lindex $levels 31]}]
 }
 
 proc spread {values} {
@@ -107,13 +145,77 @@ test model-polynomial-unit {polynomials take the held current in uA} -body {
     list [format %.5f [lindex $rows 0 2]] [format %.5f [lindex $rows end 2]]
 } -result {-4006.40000 4006.40000}
 
-# exp(-480 / 692.4936196) is one half, from 0 to -4000 and on to -3992.1875.
-test model-settling {the held current settles by exp(-sample_ns / tau_ns)} -body {
+# tau = 69249.36196 fF / 100 uS = 692.4936196 ns, so that a 480 ns window
+# settles by one half, from 0 to -4000 nA and on to -3992.1875 nA. The
+# table carries six decimals.
+test model-settling {constant gm settles by exp(-sample_ns / tau) exactly} -body {
     set rows [modelRun model_settling.params 1 sweep]
-    list [format %.4f [lindex $rows 0 2]] [format %.4f [lindex $rows 1 2]]
-} -result {-2000.0000 -2996.0938}
+    set decay [expr {exp(-480.0 / 692.4936196)}]
+    set first [expr {-4000.0 * (1.0 - $decay)}]
+    set second [expr {-3992.1875 + ($first + 3992.1875) * $decay}]
+    list [format %.4f [lindex $rows 0 2]] [format %.4f [lindex $rows 1 2]] \
+        [expr {abs([lindex $rows 0 2] - $first) < 1e-6 && abs([lindex $rows 1 2] - $second) < 1e-6}]
+} -result {-2000.0000 -2996.0938 1}
 
-test model-sine {the sine is 4096 points of bin 2007 and comes through clean} -body {
+# Side p at 100 uS settles by one half and side n at 1e6 uS in full, to
+# -1000 and +2000 nA, then to -1498.046875 and +1996.09375 nA. The mirrored
+# file gives the same difference. Both sides slow would give -2000 nA, both
+# fast -4000 nA.
+test model-side-tau {each side settles with its own gm} -body {
+    set result {}
+    foreach params {model_slow_p.params model_slow_n.params} {
+        set rows [modelRun $params 1 sweep]
+        lappend result [format %.4f [lindex $rows 0 2]] [format %.4f [lindex $rows 1 2]]
+    }
+    set result
+} -result {-3000.0000 -3494.1406 -3000.0000 -3494.1406}
+
+# tau = 40 ns and w = 2 pi 31 / 64 rad/us give w tau = 0.1217367, so the
+# output over the input is 1 / (1 + j w tau): 0.992671 at -6.9408 degrees.
+# The 960 ns window leaves exp(-24) of the previous sample.
+test model-lag {a sine near Nyquist lags as a first-order system} -body {
+    set rows [modelRun model_lag.params 1 sine +points=64 +cycles=31]
+    lassign [modelBin [table::column $rows $modelColumns in_na] 31] inRe inIm
+    lassign [modelBin [table::column $rows $modelColumns out_na] 31] outRe outIm
+    set wt [expr {2.0 * acos(-1.0) * 31 / 64 * 40.0 / 1000.0}]
+    set magnitude [expr {hypot($outRe, $outIm) / hypot($inRe, $inIm)}]
+    set phase [expr {atan2($outIm, $outRe) - atan2($inIm, $inRe)}]
+    set degrees [expr {$phase * 180.0 / acos(-1.0)}]
+    list [llength $rows] [format %.6f $magnitude] [format %.4f $degrees] \
+        [expr {abs($magnitude * sqrt(1.0 + $wt * $wt) - 1.0) < 1e-5}] \
+        [expr {abs($phase + atan($wt)) < 1e-5}]
+} -result {64 0.992671 -6.9408 1 1}
+
+# tau = 40 ns / (1 - b x^2) with b = 0.01 / 100 per uA^2 adds -tau b s^2 s' to
+# the lag. At A = 4 uA and w tau = 0.1217367 its third harmonic is
+# b w tau A^2 / (4 (1 + (w tau)^2) sqrt(1 + 9 (w tau)^2)) = 4.5072e-5, or
+# -86.92 dBc, of the fundamental. Taking x as the side's own current instead
+# of the differential level would give a quarter of it.
+test model-tau-even {a tau even in x gives its third harmonic} -body {
+    set rows [modelRun model_tau_even.params 1 sine +points=64 +cycles=31]
+    set wt [expr {2.0 * acos(-1.0) * 31 / 64 * 40.0 / 1000.0}]
+    set square [expr {$wt * $wt}]
+    set expected [expr {1e-4 * $wt * 16.0 / (4.0 * (1.0 + $square) * sqrt(1.0 + 9.0 * $square))}]
+    set third [modelThird $rows]
+    list [format %.2f [expr {20.0 * log10($third)}]] [expr {abs($third / $expected - 1.0) < 0.01}]
+} -result {-86.91 1}
+
+# gm_p = 100 + x and gm_n = 100 - x uS: each side's tau is odd in x with
+# a = 0.01 per uA, and the sides' second-order lags add into the differential
+# current while their first-order ones cancel. The third harmonic is
+# a^2 w tau A^2 / (4 sqrt((1 + (w tau)^2)(1 + 4 (w tau)^2)(1 + 9 (w tau)^2)))
+# = 4.4116e-5, or -87.11 dBc. One tau from the mean gm would leave none.
+test model-tau-odd {a tau odd in x gives its third harmonic through both sides} -body {
+    set rows [modelRun model_tau_odd.params 1 sine +points=64 +cycles=31]
+    set wt [expr {2.0 * acos(-1.0) * 31 / 64 * 40.0 / 1000.0}]
+    set square [expr {$wt * $wt}]
+    set expected [expr {1e-4 * $wt * 16.0
+        / (4.0 * sqrt((1.0 + $square) * (1.0 + 4.0 * $square) * (1.0 + 9.0 * $square)))}]
+    set third [modelThird $rows]
+    list [format %.2f [expr {20.0 * log10($third)}]] [expr {abs($third / $expected - 1.0) < 0.01}]
+} -result {-87.10 1}
+
+test model-sine {the sine is 4096 points of bin 2007 by default and comes through clean} -body {
     set rows [modelRun model_identity.params 1 sine]
     set expected [expr {4000.0 * sin(2.0 * acos(-1.0) * 2007 / 4096)}]
     list [llength $rows] [expr {abs([lindex $rows 1 1] - $expected) < 1e-6}] \
@@ -127,6 +229,31 @@ test model-sine-sfdr {a cubic gain gives its known SFDR} -body {
     modelRun model_cubic.params 1 sine
     format %.2f [spectrum::sfdr [file join $modelRuns model_cubic_men1_sine.dat]]
 } -result 67.97
+
+# ------------------------------------------------------------------------------
+# Cells with real ports
+# ------------------------------------------------------------------------------
+
+# Cell B samples A's held output on the inverted clock. At 4 uA the gain of
+# 0.9983 puts B 6.8 nA below A, inside 0.5 % plus 6 nA.
+test model-chain {B holds what the class gives for A's output, within budget of A} -body {
+    lassign [chainRun kh_chain_tb] status log
+    if {![regexp {(\d+) samples of B, worst (\S+) nA from the class, (\S+) nA from A} $log \
+            -> samples match chain]} {
+        error "no summary in the chain log:\n$log"
+    }
+    regexp {worst error of A on the levels (\S+) nA} $log -> level
+    list $status $samples [expr {$match < 1e-6}] [format %.2f $chain] [format %.2f $level] \
+        [regexp -line {^kh_chain_tb: pass$} $log] [regexp {miss} $log]
+} -result {{exit 0} 70 1 6.76 6.77 1 0}
+
+# A gain of 0.99 loses 40 nA at full scale, out of budget for A and for B.
+test model-chain-lossy {a cell out of budget fails the chain} -body {
+    lassign [chainRun kh_chain_lossy_tb] status log
+    list $status [regexp {A holds 3960.0388 nA for 4000.0000 nA} $log] \
+        [regexp {B holds 3920.4768 nA for A's 3960.0388 nA} $log] \
+        [regexp -line {^kh_chain_tb: pass$} $log] [regexp -inline {\d+ misses} $log]
+} -result {{exit 1} 1 1 0 {{56 misses}}}
 
 # ------------------------------------------------------------------------------
 # Broken parameters
@@ -159,3 +286,33 @@ test model-unreadable {a missing file stops the model} -body {
 test model-men {men other than 0 or 1 stops the model} -body {
     modelFailure model_identity.params high
 } -match glob -result {exit 1: *+men=high is not 0 or 1}
+
+test model-old-key {the step model's tau_ns is no longer a key} -body {
+    modelFailure model_old_key.params 1
+} -match glob -result {exit 1: *unknown key 'tau_ns'}
+
+test model-gm-zero {a gm of zero stops the model} -body {
+    modelFailure model_gm_zero.params 1
+} -match glob -result {exit 1: *gm_n 0 uS at 0 uA is not positive}
+
+test model-long-window {a window as long as the period stops the testbench} -body {
+    modelFailure model_long_window.params 1
+} -match glob -result {exit 1: *sample_ns 1000 does not fit the 1000 ns period}
+
+test model-points {a sine length outside the powers of two from 64 stops the testbench} -body {
+    list [modelFailure model_identity.params 1 sine +points=96 +cycles=31] \
+        [modelFailure model_identity.params 1 sine +points=32 +cycles=7] \
+        [modelFailure model_identity.params 1 sine +points=64x +cycles=31]
+} -match glob -result [list {exit 1: *+points=96 must be a power of two from 64 to 65536} \
+    {exit 1: *+points=32 must be a power of two from 64 to 65536} \
+    {exit 1: *+points=64x is not a count}]
+
+test model-cycles {an even or too large cycle count stops the testbench} -body {
+    list [modelFailure model_identity.params 1 sine +points=64 +cycles=30] \
+        [modelFailure model_identity.params 1 sine +points=64 +cycles=33]
+} -match glob -result [list {exit 1: *+cycles=30 must be odd and below 32} \
+    {exit 1: *+cycles=33 must be odd and below 32}]
+
+test model-sweep-points {a sine length given to the sweep stops the testbench} -body {
+    modelFailure model_identity.params 1 sweep +points=64
+} -match glob -result {exit 1: *+points and +cycles apply to the sine only}
