@@ -147,10 +147,13 @@ package kh_model;
       // Converters". Its journal has withdrawn that article. The technique itself
       // is from "Precise CMOS Current Sample/Hold Circuits Using Differential
       // Clock Feedthrough Attenuation Techniques" (IEEE JSSC, 1995).
+      // a_dm, the differential output over the differential input, is the gain
+      // from a gate's X to its own Y, which the equation writes as A_d / 2. The
+      // cell's gate capacitance in hold at 1 kHz agrees with that reading.
       c_m_ff = cg_ff + c1_ff + c3_ff;
       if (men)
-        c_m_ff += ((a_dm / 2.0) * c3_ff - c1_ff)
-                / (co1_ff + c1_ff + (1.0 + a_dm / 2.0) * co2_ff) * c1_ff;
+        c_m_ff += (a_dm * c3_ff - c1_ff)
+                / (co1_ff + c1_ff + (1.0 + a_dm) * co2_ff) * c1_ff;
       if (!(c_m_ff > 0.0 && c_m_ff < 1.0e300))
         $fatal(1, "%s: hold capacitance %g fF with men %0d is not positive",
                parameter_file, c_m_ff, men);

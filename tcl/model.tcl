@@ -132,6 +132,9 @@ close $channel
 deck hold "held transfer, capacitances and gain" [expand benches/model_hold.spice]
 simulate hold
 lassign [table::wave [sibling hold.dat] 1] held delivered
+if {[llength $held] != 17} {
+    error "model: [llength $held] held levels, not 17"
+}
 set delivered [lmap value $delivered {expr {$value * 1e9}}]
 
 # delivered = offset + 1000 x gain(x), where the offset is left out of the model
@@ -149,7 +152,7 @@ if {[dict get $fitted misfit] > 0.01} {
 foreach name {c1 c3 cg co1 co2} {
     set ${name}_ff [dict get $fitted $name]
 }
-foreach name {c1_ff c3_ff cg_ff co2_ff} {
+foreach name {c1_ff c3_ff cg_ff co1_ff co2_ff} {
     if {[set $name] <= 0.0} {
         error "model: fitted $name [set $name] is not positive"
     }
@@ -162,10 +165,10 @@ if {$a_dm < 10.0} {
 }
 
 # ------------------------------------------------------------------------------
-# Hold phase: gate steps with Miller on and off
+# Hold phase in the rig: gate steps with Miller on and off
 # ------------------------------------------------------------------------------
 
-deck inject "gate steps of one hold phase" [expand benches/model_inject.spice]
+deck inject "gate steps of the hold phase in the two-cell rig" [expand benches/model_inject.spice]
 simulate inject
 set columns {men level_ua gatep_v gaten_v stepp_uv stepn_uv s1_open_ns s1_close_ns}
 set rows [table::read [sibling inject.dat] model_inject $columns]
@@ -180,8 +183,8 @@ foreach row $rows {
     }
     lappend windows [expr {1000.0 - ($closes - $opens)}]
 }
-if {[llength $on] < 5 || [llength $off] < 5} {
-    error "model: [llength $on] Miller-on and [llength $off] Miller-off levels"
+if {[llength $on] != 5 || [llength $off] != 5} {
+    error "model: [llength $on] Miller-on and [llength $off] Miller-off levels, not 5 each"
 }
 set sample_ns [expr {[tcl::mathfunc::min {*}$windows]}]
 
@@ -196,6 +199,33 @@ set xs [lmap row $on {lindex $row 0}]
 set cmon [lmap row $on {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
 set dvcm_on_uv [polyfit $xs $cmon 2]
 
+# Signal-dependent differential step at full scale, half of +4 uA less -4
+# uA. Only these two Miller-on levels run at the tight setting.
+proc fullscale {rows} {
+    foreach row $rows {
+        lassign $row x stepp stepn
+        set step($x) [expr {$stepp - $stepn}]
+    }
+    if {![info exists step(4.0)] || ![info exists step(-4.0)]} {
+        error "model: no full-scale level in the hold table"
+    }
+    return [expr {($step(4.0) - $step(-4.0)) / 2.0}]
+}
+set step_off_uv [fullscale $off]
+set step_on_uv [fullscale $on]
+
+# Gate capacitance while sampling, from the step's time constant. The step
+# ends at +4 uA, where side n carries 8 uA and sets the tail.
+set gm_slow [expr {min([polyval $gm_p_us 4.0], [polyval $gm_n_us 4.0])}]
+set c_g_ff [expr {$tau_ns * $gm_slow}]
+foreach x {-4.0 -2.0 0.0 2.0 4.0} {
+    foreach side {p n} {
+        if {[polyval [set gm_${side}_us] $x] <= 0.0} {
+            error "model: fitted gm of side $side is not positive at $x uA"
+        }
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
@@ -204,7 +234,7 @@ set params [sibling params.txt]
 set channel [open $params w]
 puts $channel "# kernelhold model parameters"
 puts $channel [format "%-12s %s" corner $corner]
-foreach name {tau_ns sample_ns a_dm c1_ff c3_ff co1_ff co2_ff cg_ff} {
+foreach name {c_g_ff sample_ns a_dm c1_ff c3_ff co1_ff co2_ff cg_ff} {
     puts $channel [format "%-12s %.9g" $name [set $name]]
 }
 foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv gain} {
@@ -248,6 +278,15 @@ set sine [lindex [model 1 sine] 0]
 file copy -force $sine [sibling model_sine.dat]
 set sfdr [spectrum::sfdr $sine]
 
+# Equation (7) against the transistors: the Miller-off step scaled by the
+# model's C_off / C_M must land within a factor of two of the Miller-on step
+# measured in the rig.
+set step_eq7_uv [expr {$step_off_uv * $c_m_off / $c_m}]
+if {$step_on_uv == 0.0} {
+    error "model: the Miller-on full-scale step reads exactly zero"
+}
+set eq7_ratio [expr {$step_eq7_uv / $step_on_uv}]
+
 puts [format "sig_err_na = %.4f" $sig_err]
 puts [format "sfdr_db = %.2f" $sfdr]
 puts [format "gain = %.6f" $model_gain]
@@ -262,6 +301,15 @@ puts [format "co1_ff = %.1f" $co1_ff]
 puts [format "co2_ff = %.3f" $co2_ff]
 puts [format "c_m_pf = %.2f" [expr {$c_m / 1000.0}]]
 puts [format "attenuation = %.1f" [expr {$c_m / $c_m_off}]]
+puts [format "c_g_ff = %.1f" $c_g_ff]
+puts [format "step_off_uv = %.3f" $step_off_uv]
+puts [format "step_on_uv = %.4f" $step_on_uv]
+puts [format "step_on_eq7_uv = %.4f" $step_eq7_uv]
+puts [format "eq7_ratio = %.3f" $eq7_ratio]
+if {$eq7_ratio < 0.5 || $eq7_ratio > 2.0} {
+    error [format "model: equation (7) gives a Miller-on step of %.4f uV, %.3f times the\
+        %.4f uV measured in the rig" $step_eq7_uv $eq7_ratio $step_on_uv]
+}
 
 # ------------------------------------------------------------------------------
 # Transistor sweep at typical, as lin takes it
@@ -303,10 +351,17 @@ foreach x $tin {
 }
 lassign [bestfit::line $min $mout] mslope mintercept
 set agree 0.0
+set ideal 0.0
 foreach x $tin y $tout modelled $mout {
     set transistorDeviation [expr {$y - $tintercept - $tslope * $x}]
     set modelDeviation [expr {$modelled - $mintercept - $mslope * $x}]
     set agree [expr {max($agree, abs($modelDeviation - $transistorDeviation))}]
+    set ideal [expr {max($ideal, abs($transistorDeviation))}]
 }
+
+# A straight line, which has no deviation at all, scores the transistors'
+# own worst deviation, so the agreement means something only well below it.
 puts [format "agree_na = %.4f" $agree]
+puts [format "ideal_line_agree_na = %.4f" $ideal]
+puts [format "gain_diff = %.6f" [expr {$mslope - $tslope}]]
 puts [format "transistor_sig_err_na = %.4f" $transistorError]

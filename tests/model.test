@@ -121,13 +121,13 @@ test model-identity {no injection, unit gain and a tiny tau give output equal to
 } -result {1025 1 1 1025 1 1}
 
 # 100 uS and 10 fC on C_off = 80 + 600 + 150 = 830 fF give 602.409639 nA.
-# With Miller on, C_M = 830 + (490 * 150 - 600) / (30 + 600 + 491 * 1.03) * 600
-# = 830 + 72900 / 1135.73 * 600 = 39342.6747 fF, so the ratio is 0.0210967.
+# With Miller on, C_M = 830 + (980 * 150 - 600) / (30 + 600 + 981 * 1.03) * 600
+# = 830 + 146400 / 1640.43 * 600 = 54376.9359 fF, so the ratio is 0.0152638.
 test model-miller-ratio {e_dm with Miller on over off is C_off / C_M} -body {
     set off [modelErrors [modelRun model_injection.params 0 sweep]]
     set on [modelErrors [modelRun model_injection.params 1 sweep]]
     set ratio [expr {[lindex $on 0] / [lindex $off 0]}]
-    list [format %.5f [lindex $off 0]] [expr {abs($ratio / 0.02109668463 - 1.0) < 1e-6}] \
+    list [format %.5f [lindex $off 0]] [expr {abs($ratio / 0.01526382439 - 1.0) < 1e-6}] \
         [expr {[spread $off] < 1e-5 && [spread $on] < 1e-5}]
 } -result {602.40964 1 1}
 
@@ -245,13 +245,13 @@ test model-chain {B holds what the class gives for A's output, within budget of 
     regexp {worst error of A on the levels (\S+) nA} $log -> level
     list $status $samples [expr {$match < 1e-6}] [format %.2f $chain] [format %.2f $level] \
         [regexp -line {^kh_chain_tb: pass$} $log] [regexp {miss} $log]
-} -result {{exit 0} 70 1 6.76 6.77 1 0}
+} -result {{exit 0} 70 1 6.77 6.78 1 0}
 
 # A gain of 0.99 loses 40 nA at full scale, out of budget for A and for B.
 test model-chain-lossy {a cell out of budget fails the chain} -body {
     lassign [chainRun kh_chain_lossy_tb] status log
-    list $status [regexp {A holds 3960.0388 nA for 4000.0000 nA} $log] \
-        [regexp {B holds 3920.4768 nA for A's 3960.0388 nA} $log] \
+    list $status [regexp {A holds 3960.0272 nA for 4000.0000 nA} $log] \
+        [regexp {B holds 3920.4540 nA for A's 3960.0272 nA} $log] \
         [regexp -line {^kh_chain_tb: pass$} $log] [regexp -inline {\d+ misses} $log]
 } -result {{exit 1} 1 1 0 {{56 misses}}}
 
