@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch sine plots datasheet clean
+.PHONY: all netlist test demo signoff crossings mismatch atten-pair sine plots datasheet clean
 
 all: netlist test
 
@@ -60,6 +60,17 @@ crossings: netlist layout
 mismatch: netlist layout
 	signoff sim signoff/extra/mismatch.toml lin atten -j $(JOBS)
 
+# atten at tt at its own setting and with reltol and vntol ten times tighter
+# over the Miller-on hold, side by side. The design notes record the pair.
+atten-pair: netlist layout
+	@mkdir -p build/extra
+	sed -e 's/option reltol=1e-4 vntol=1e-9 /option reltol=1e-5 vntol=1e-10 /' \
+	    -e 's/at reltol 1e-4, vntol 1e-9,/at reltol 1e-5, vntol 1e-10,/' \
+	    benches/atten.sp > build/extra/atten_tighter.sp
+	@grep -q 'option reltol=1e-5 vntol=1e-10 ' build/extra/atten_tighter.sp \
+	    || { echo "atten-pair: the tight setting of benches/atten.sp was not found"; exit 1; }
+	signoff sim signoff/extra/atten.toml atten atten_tighter --corner tt -j 2
+
 # Sixteen held samples of a full-scale sine near 470 kHz, at tt only.
 sine: netlist layout
 	signoff sim signoff/extra/sine.toml sine --corner tt
@@ -97,7 +108,7 @@ MODEL_PACKAGE := model/kh_model.sv
 CHAIN_SOURCES := $(MODEL_PACKAGE) model/kh_cell_real.sv model/kh_chain_tb.sv
 CHAINS        := build/model/kh_chain_tb build/model/kh_chain_lossy_tb
 
-.PHONY: model
+.PHONY: model model-params
 
 model: build/model/kh_model_tb $(CHAINS)
 
@@ -128,6 +139,11 @@ $(CHAINS): $(CHAIN_SOURCES)
 	    -GPARAMS='"$(abspath $(CHAIN_PARAMS))"' \
 	    --Mdir $@.obj -o $(CURDIR)/$@ $(CHAIN_SOURCES)
 	@test -x $@ || { echo "$@ was not built"; exit 1; }
+
+# Parameter files of every corner from a finished sign-off run, for a chip's
+# simulation. The copies are committed.
+model-params:
+	tclsh tcl/modelparams.tcl $(RUN) model/params
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -38,20 +38,21 @@ foreach run 0 1
 * The Miller-on error is a fraction of a microvolt, below what the loose
 * setting resolves. The tight setting starts as A begins to sample +4 uA,
 * a whole sampling phase before the first reading, and holds until the
-* second hold phase has ended.
+* second hold phase has ended. The Miller-off error is resolved at the loose
+* setting with a 5 ns step cap.
   option reltol=3e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
   if $run = 0
     stop when time > 4.99u
     run
     delete all
-    option reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+    option reltol=1e-4 vntol=1e-9 abstol=1e-15 chgtol=1e-18
     stop when time > 7.01u
     resume
     delete all
     option reltol=3e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-14
     resume
   else
-    run
+    tran 0.5n 8.1u 0 5n
   end
   meas tran supply find v(vdd) at=8u > /dev/null
   let threshold = 0.1 * supply
@@ -172,7 +173,7 @@ let ei_on_mag_na = abs($part_s3_na) + abs($part_s1_na) + abs($part_dm_na)
 let ei_off_na = $ei_off * 1e9
 let ratio_held = ei_off_na / ei_on_mag_na
 let ratio_held_sum = ei_off_na / ei_on_sum_na
-echo "note: Miller-on hold at reltol 1e-5, vntol 1e-9, abstol 1e-15, chgtol 1e-18, 1 ns step cap"
+echo "note: Miller-on hold at reltol 1e-4, vntol 1e-9, abstol 1e-15, chgtol 1e-18, 1 ns step cap"
 echo "e_on_uv = $&e_on_uv"
 echo "e_off_uv = $&e_off_uv"
 echo "ratio = $&ratio"

@@ -35,7 +35,7 @@ foreach men 1 0
     stop when time > 4.99u
     run
     delete all
-    option reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+    option reltol=1e-4 vntol=1e-9 abstol=1e-15 chgtol=1e-18
     stop when time > 6.999u
     resume
     delete all
@@ -43,7 +43,7 @@ foreach men 1 0
     resume
   else
     alter vmen dc = 0
-    run
+    tran 0.5n 10.05u 0 5n
   end
   meas tran supply find v(vdd) at=10u > /dev/null
   let half = 0.5 * supply

@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# modelparams.tcl  copy the model's parameter files out of a run
+# ------------------------------------------------------------------------------
+
+lassign $argv run target
+if {$run eq "" || $target eq ""} {
+    error "usage: tclsh tcl/modelparams.tcl RUN_FOLDER TARGET_FOLDER"
+}
+set corners {tt ss_cold ss_hot ff_hot}
+set commit [string trim [exec git rev-parse --short HEAD]]
+
+# Every corner is checked before any file is written.
+set texts [dict create]
+foreach corner $corners {
+    set path [file join $run spec model $corner params.txt]
+    if {![file readable $path]} {
+        error "modelparams: $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "# kernelhold model parameters"} {
+        error "modelparams: $path is not a parameter file"
+    }
+    if {[lindex $lines end] ne "end"} {
+        error "modelparams: $path is truncated"
+    }
+    if {![regexp -line "^corner\\s+$corner\$" [join $lines "\n"]]} {
+        error "modelparams: $path is not of corner $corner"
+    }
+    set note "# Written by tcl/model.tcl in the sign-off run [file normalize $run], copied\
+        by make model-params at commit $commit. Do not edit."
+    dict set texts $corner [join [linsert $lines 1 $note] "\n"]
+}
+
+file mkdir $target
+foreach corner $corners {
+    set channel [open [file join $target $corner.params] w]
+    puts $channel [dict get $texts $corner]
+    close $channel
+}
+puts "modelparams: [llength $corners] parameter files in $target"
