@@ -17,12 +17,12 @@ vsig    sig 0 pwl(0 0  4.75u 0  4.755u 4  5.75u 4  5.755u -4  6.75u -4  6.755u 2
 * ngspice applies an option changed at a stop to the resumed run only then.
 .options method=gear reltol=3e-4
 .tran 0.5n 10.05u 0 1n
-.save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.phs_b)
+.save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.xp) v(xa.xn) v(xa.yp) v(xa.yn) v(xa.phs_b)
 
 .control
 set num_threads=1
 echo "# kernelhold table model_inject" > inject.dat
-echo "# columns men level_ua gatep_v gaten_v stepp_uv stepn_uv s1_open_ns s1_close_ns" >> inject.dat
+echo "# columns men level_ua gatep_v gaten_v stepp_uv stepn_uv stepx_uv stepy_uv s1_open_ns s1_close_ns" >> inject.dat
 compose levels values 4 (-4) 2 (-2) 0
 
 foreach men 1 0
@@ -70,10 +70,20 @@ foreach men 1 0
     meas tran na find shiftn at=$&after > /dev/null
     let stepp = pa * 1e6
     let stepn = na * 1e6
+
+* differential steps of the amplifier's input and output
+    meas tran xb find v(xa.xp,xa.xn) at=$&before > /dev/null
+    meas tran yb find v(xa.yp,xa.yn) at=$&before > /dev/null
+    let shiftx = v(xa.xp,xa.xn) - xb
+    let shifty = v(xa.yp,xa.yn) - yb
+    meas tran xa find shiftx at=$&after > /dev/null
+    meas tran ya find shifty at=$&after > /dev/null
+    let stepx = xa * 1e6
+    let stepy = ya * 1e6
     let openns = (opens - before) * 1e9
     let closens = (closes - before) * 1e9
     let level = levels[k]
-    echo "$men $&level $&pb $&nb $&stepp $&stepn $&openns $&closens" >> inject.dat
+    echo "$men $&level $&pb $&nb $&stepp $&stepn $&stepx $&stepy $&openns $&closens" >> inject.dat
     let k = k + 1
   end
 end

@@ -335,8 +335,20 @@ pair_via via1 $outp_x $outp_y
 pair_via via2 $outp_x $outp_y
 pair_via via3 $outp_x $outp_y
 pair metal4 $outp_end [expr {$outp_y - 0.2}] $outp_x [expr {$outp_y + 0.2}]
-pair metal3 [expr {$outp_x - 0.65}] [expr {$outp_y - 0.55}] $trunk_x(vss) \
-    [expr {$outp_y + 0.55}]
+pair metal3 [expr {$outp_x - 0.65}] [expr {$outp_y - 1.0}] $trunk_x(vss) \
+    [expr {$outp_y + 1.0}]
+
+# X is a virtual ground in hold, where a charge counts about a hundred times
+# more than on the gate, so vss strips on metal4 flank the output. Without
+# them the fringe from outp to the X risers was 34 aF, which cancelled S1's
+# signal-dependent charge by chance at tt.
+foreach offset {0.75 -0.75} {
+    pair metal4 $outp_end [expr {$outp_y + $offset - 0.2}] [expr {$outp_x - 0.65}] \
+        [expr {$outp_y + $offset + 0.2}]
+    foreach x [list [expr {$outp_x - 0.9}] [expr {$trunk_x(vss) + 0.3}]] {
+        pair_via via3 $x [expr {$outp_y + $offset}]
+    }
+}
 
 # Switch buses (left half)
 set contacts(yp)  [list [expr {$early_a - 0.22}] [expr {$early_b + 0.22}]]

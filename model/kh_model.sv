@@ -115,12 +115,14 @@ package kh_model;
     coefficients_t dq_fc;
     coefficients_t dvcm_on_uv;
     coefficients_t dvcm_off_uv;
+    coefficients_t dvx_on_uv;
     coefficients_t gain;
 
     // Static pin and state
     string         parameter_file;
     bit            men;
     real           c_m_ff;
+    real           k_x_ff;
     real           step_ns;
     real           side_p;
     real           side_n;
@@ -154,14 +156,19 @@ package kh_model;
       if (men)
         c_m_ff += (a_dm * c3_ff - c1_ff)
                 / (co1_ff + c1_ff + (1.0 + a_dm) * co2_ff) * c1_ff;
+
+      // The same charge balance with the amplifier's input shifted by dv_x in
+      // hold (Y = -a_dm (X - dv_x)) moves the gate by k_x dv_x / C_M.
+      k_x_ff = a_dm * (c3_ff - (a_dm * c3_ff - c1_ff) * co2_ff
+                             / (co1_ff + c1_ff + (1.0 + a_dm) * co2_ff));
       if (!(c_m_ff > 0.0 && c_m_ff < 1.0e300))
         $fatal(1, "%s: hold capacitance %g fF with men %0d is not positive",
                parameter_file, c_m_ff, men);
     endfunction
 
     function string summary();
-      return $sformatf("corner %s, men %0d, C_M %.3f fF, tau_p %.3f ns, tau_n %.3f ns at zero",
-                       corner, men, c_m_ff, tau(1, 0.0), tau(0, 0.0));
+      return $sformatf("corner %s, men %0d, C_M %.3f fF, K_X %.3f fF, tau_p %.3f ns, tau_n %.3f ns at zero",
+                       corner, men, c_m_ff, k_x_ff, tau(1, 0.0), tau(0, 0.0));
     endfunction
 
     // --------------------------------------------------------------------------
@@ -256,6 +263,7 @@ package kh_model;
       // step in V gives uA against gm in uS, and the common-mode step in uV
       // gives pA.
       dv_dm = poly(dq_fc, x) / (2.0 * c_m_ff);
+      if (men) dv_dm += k_x_ff * poly(dvx_on_uv, x) * 1.0e-6 / c_m_ff;
       dv_cm = men ? poly(dvcm_on_uv, x) : poly(dvcm_off_uv, x);
       e_p   = gm_p * (dv_dm * 500.0 + dv_cm / 1000.0);
       e_n   = gm_n * (-dv_dm * 500.0 + dv_cm / 1000.0);
@@ -278,9 +286,9 @@ package kh_model;
     // --------------------------------------------------------------------------
 
     function void load(string path);
-      string  keys[15] = '{"corner", "c_g_ff", "sample_ns", "a_dm", "c1_ff", "c3_ff",
+      string  keys[16] = '{"corner", "c_g_ff", "sample_ns", "a_dm", "c1_ff", "c3_ff",
                            "co1_ff", "co2_ff", "cg_ff", "gm_p_us", "gm_n_us", "dq_fc",
-                           "dvcm_on_uv", "dvcm_off_uv", "gain"};
+                           "dvcm_on_uv", "dvcm_off_uv", "dvx_on_uv", "gain"};
       bit     seen[string];
       int     file;
       int     line_number = 0;
@@ -322,6 +330,7 @@ package kh_model;
             "dq_fc":       dq_fc       = coefficients(words, where);
             "dvcm_on_uv":  dvcm_on_uv  = coefficients(words, where);
             "dvcm_off_uv": dvcm_off_uv = coefficients(words, where);
+            "dvx_on_uv":   dvx_on_uv   = coefficients(words, where);
             "gain":        gain        = coefficients(words, where);
             default:       $fatal(1, "%s: no polynomial named '%s'", where, key);
           endcase

@@ -170,14 +170,21 @@ if {$a_dm < 10.0} {
 
 deck inject "gate steps of the hold phase in the two-cell rig" [expand benches/model_inject.spice]
 simulate inject
-set columns {men level_ua gatep_v gaten_v stepp_uv stepn_uv s1_open_ns s1_close_ns}
+set columns {men level_ua gatep_v gaten_v stepp_uv stepn_uv stepx_uv stepy_uv s1_open_ns s1_close_ns}
 set rows [table::read [sibling inject.dat] model_inject $columns]
 set on {}
 set off {}
+set shifts {}
 foreach row $rows {
-    lassign $row men x - - stepp stepn opens closes
+    lassign $row men x - - stepp stepn stepx stepy opens closes
     if {$men} {
         lappend on [list $x $stepp $stepn]
+
+        # The amplifier's input less its virtual ground -Y / a_dm at the end
+        # of hold, resolved at the two full-scale levels only.
+        if {abs($x) == 4.0} {
+            lappend shifts [list $x [expr {$stepx + $stepy / $a_dm}]]
+        }
     } else {
         lappend off [list $x $stepp $stepn]
     }
@@ -198,6 +205,10 @@ set dvcm_off_uv [polyfit $xs $cmoff 2]
 set xs [lmap row $on {lindex $row 0}]
 set cmon [lmap row $on {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
 set dvcm_on_uv [polyfit $xs $cmon 2]
+if {[llength $shifts] != 2} {
+    error "model: [llength $shifts] full-scale Miller-on levels for the input shift, not 2"
+}
+set dvx_on_uv [polyfit [lmap row $shifts {lindex $row 0}] [lmap row $shifts {lindex $row 1}] 1]
 
 # Signal-dependent differential step at full scale, half of +4 uA less -4
 # uA. Only these two Miller-on levels run at the tight setting.
@@ -237,7 +248,7 @@ puts $channel [format "%-12s %s" corner $corner]
 foreach name {c_g_ff sample_ns a_dm c1_ff c3_ff co1_ff co2_ff cg_ff} {
     puts $channel [format "%-12s %.9g" $name [set $name]]
 }
-foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv gain} {
+foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv dvx_on_uv gain} {
     puts $channel [format "poly %-12s %s" $name [lmap value [set $name] {format %.9g $value}]]
 }
 puts $channel "end"
@@ -253,14 +264,14 @@ proc model {men mode} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {![regexp {C_M ([-+0-9.eE]+) fF} $text -> capacitance]} {
-        error "model: $log gives no C_M"
+    if {![regexp {C_M ([-+0-9.eE]+) fF, K_X ([-+0-9.eE]+) fF} $text -> capacitance shift]} {
+        error "model: $log gives no C_M and K_X"
     }
-    return [list $out $capacitance]
+    return [list $out $capacitance $shift]
 }
 
 set columns {index in_na out_na}
-lassign [model 1 sweep] table c_m
+lassign [model 1 sweep] table c_m k_x
 set sweep [table::read $table model_sweep $columns]
 if {[llength $sweep] != 1025} {
     error "model: [llength $sweep] sweep points, not 1025"
@@ -279,13 +290,17 @@ file copy -force $sine [sibling model_sine.dat]
 set sfdr [spectrum::sfdr $sine]
 
 # Equation (7) against the transistors: the Miller-off step scaled by the
-# model's C_off / C_M must land within a factor of two of the Miller-on step
-# measured in the rig.
+# model's C_off / C_M, with the amplifier's measured input shift through
+# K_X / C_M, must land within a factor of two of the Miller-on step measured
+# in the rig. Equation (7) alone is printed beside it.
+set shift_uv [expr {([polyval $dvx_on_uv 4.0] - [polyval $dvx_on_uv -4.0]) / 2.0}]
 set step_eq7_uv [expr {$step_off_uv * $c_m_off / $c_m}]
+set step_model_uv [expr {$step_eq7_uv + $k_x * $shift_uv / $c_m}]
 if {$step_on_uv == 0.0} {
     error "model: the Miller-on full-scale step reads exactly zero"
 }
 set eq7_ratio [expr {$step_eq7_uv / $step_on_uv}]
+set model_ratio [expr {$step_model_uv / $step_on_uv}]
 
 puts [format "sig_err_na = %.4f" $sig_err]
 puts [format "sfdr_db = %.2f" $sfdr]
@@ -306,9 +321,12 @@ puts [format "step_off_uv = %.3f" $step_off_uv]
 puts [format "step_on_uv = %.4f" $step_on_uv]
 puts [format "step_on_eq7_uv = %.4f" $step_eq7_uv]
 puts [format "eq7_ratio = %.3f" $eq7_ratio]
-if {$eq7_ratio < 0.5 || $eq7_ratio > 2.0} {
-    error [format "model: equation (7) gives a Miller-on step of %.4f uV, %.3f times the\
-        %.4f uV measured in the rig" $step_eq7_uv $eq7_ratio $step_on_uv]
+puts [format "input_shift_uv = %.4f" $shift_uv]
+puts [format "step_on_model_uv = %.4f" $step_model_uv]
+puts [format "step_ratio = %.3f" $model_ratio]
+if {$model_ratio < 0.5 || $model_ratio > 2.0} {
+    error [format "model: equation (7) with the input shift gives a Miller-on step of %.4f uV,\
+        %.3f times the %.4f uV measured in the rig" $step_model_uv $model_ratio $step_on_uv]
 }
 
 # ------------------------------------------------------------------------------

@@ -131,6 +131,17 @@ test model-miller-ratio {e_dm with Miller on over off is C_off / C_M} -body {
         [expr {[spread $off] < 1e-5 && [spread $on] < 1e-5}]
 } -result {602.40964 1 1}
 
+# An amplifier input shift of 10 uV in hold with a_dm 980: K_X = 980 (150 -
+# (980 * 150 - 600) * 1.03 / 1640.43) = 56916.20 fF against C_M = 54376.94 fF
+# moves the gates by 10.4670 uV, which 100 uS a side make 1.04670 nA. With
+# Miller off the shift does not apply.
+test model-input-shift {the amplifier's input shift in hold moves the gates by K_X / C_M} -body {
+    set off [modelErrors [modelRun model_shift.params 0 sweep]]
+    set on [modelErrors [modelRun model_shift.params 1 sweep]]
+    list [format %.5f [lindex $on 0]] [format %.5f [lindex $off 0]] \
+        [expr {[spread $on] < 1e-5 && [spread $off] < 1e-5}]
+} -result {1.04670 0.00000 1}
+
 # gm_p - gm_n = 20 uS, with 500 uV on and 2000 uV off.
 test model-common-mode {e_cm takes dvcm_on or dvcm_off with men} -body {
     set off [modelErrors [modelRun model_common.params 0 sweep]]
