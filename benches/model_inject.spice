@@ -72,14 +72,16 @@ foreach men 1 0
     let stepn = na * 1e6
 
 * differential steps of the amplifier's input and output
-    meas tran xb find v(xa.xp,xa.xn) at=$&before > /dev/null
-    meas tran yb find v(xa.yp,xa.yn) at=$&before > /dev/null
-    let shiftx = v(xa.xp,xa.xn) - xb
-    let shifty = v(xa.yp,xa.yn) - yb
-    meas tran xa find shiftx at=$&after > /dev/null
-    meas tran ya find shifty at=$&after > /dev/null
-    let stepx = xa * 1e6
-    let stepy = ya * 1e6
+    let inputs = v(xa.xp) - v(xa.xn)
+    let outputs = v(xa.yp) - v(xa.yn)
+    meas tran xbefore find inputs at=$&before > /dev/null
+    meas tran ybefore find outputs at=$&before > /dev/null
+    let shiftx = inputs - xbefore
+    let shifty = outputs - ybefore
+    meas tran xafter find shiftx at=$&after > /dev/null
+    meas tran yafter find shifty at=$&after > /dev/null
+    let stepx = xafter * 1e6
+    let stepy = yafter * 1e6
     let openns = (opens - before) * 1e9
     let closens = (closes - before) * 1e9
     let level = levels[k]

@@ -154,14 +154,24 @@ The cross-coupled pair's NMOS fights the driver's pull-up, so rising edges
 were delayed more than falling ones, 0.12 ns at sf with a W 1.5 driver
 PMOS. W 2.5 balances the edges.
 
-2.7 Phase testbench tolerance
------------------------------
+2.7 Phase testbench
+-------------------
 
-At the default reltol the bench misplaced the slow delay-chain edges by up
-to 0.9 ns and the skew by 0.2 ns. It runs at reltol 1e-4, which agrees with
-1e-5 within 2 ps of skew and 0.1 ns of margin. The skew is measured with
-trig and targ, because a crossing time from ``meas when`` keeps seven
-digits, 10 ps at 12 us.
+The phase rows were first read on one kh_phase loaded by copied switch
+devices, ideal node voltages and 10 fF wire estimates, with both handover
+margins derived from one generator. The drawn core's gate loads never
+reached them. They are now read in the two-cell rig with the extracted
+core, in period 2 after a 0.5 us ramp. The hold-end margin is A's Sout
+opening less B's S1 opening at A's rising clock edge, and the pass margin is
+A's Sout closing less B's Sout opening at A's falling edge. The Miller-off
+levels come from a second transient of the same deck with men low, and the
+supply current of one generator is no longer printed, because the rig feeds
+each cell from one supply. Period 2 agrees with period 3 within 0.02 ns and
+0.5 ps of skew. At the default reltol the slow delay-chain edges moved the
+margins by up to 0.7 ns, so the bench runs trap at reltol 1e-4, which agrees
+with 1e-5 within 0.03 ns of every margin and 1 ps of skew (``signoff sim`` at
+tt on commit ea3eff1, extracted core). The skew is measured with trig and
+targ, because a crossing time from ``meas when`` keeps seven digits.
 
 3. Miller amplifier
 ===================
@@ -229,7 +239,8 @@ cell's samples settle within 8 nA 4.0 us after the ramp at ss_cold and 3.0
 us at tt and ss_hot (hand runs of the func deck with the ramp shortened,
 extracted). After the specified 10 us ramp the power-up time is 1.0 to 2.0
 us. The lin and acq benches therefore take their first sample 4 us after
-their 2 us ramp, and atten and offset, which run at tt, read 4 us after it.
+their 2 us ramp. atten and offset, which run at tt, ramp the supply in
+0.5 us and read 4.5 to 5 us after it (section 5.5).
 
 4. Core layout
 ==============
@@ -297,6 +308,21 @@ mirrored, which leaves its common centroid about 0.05 um off. The arrays have
 no dummy units. The offset row (0.57 nA sigma over 20 samples, extracted)
 shows no cost from either, but the systematic part of this asymmetry is not
 in the mismatch run and has not been measured on its own.
+
+4.8 Output wiring coupled to X
+------------------------------
+
+X is a virtual ground in hold, so a charge that reaches it moves the gates
+about a hundred times more than the same charge on a gate (section 9.9). The
+outp and outn wires left on metal4 over a vss plate, and their fringe to the
+X risers was 34 aF a side. In hold the output takes the drain step to the
+next cell's diode voltage, so that coupling put a signal-dependent charge
+on X. At tt it cancelled S1's own Miller-on error almost exactly, to 0.35 uV
+against 5.7 uV with the coupling taken out of the netlist (hand runs of the
+atten deck's Miller-on half at the tight setting, extracted). vss strips on
+metal4 now flank both outputs, and the plate is wider, which leaves
+1.7 aF. The Miller-on error now follows equation (7) and no longer rests
+on a cancellation that other corners need not repeat.
 
 5. Testbenches
 ==============
@@ -380,9 +406,9 @@ S1's part is the rest of the common-mode step at the end of hold.
 5.8 Simulator error of the Miller-on error
 ------------------------------------------
 
-E_on lies below what the transient resolves. Hand runs of the atten deck at
+E_on lay below what the transient resolves. Hand runs of the atten deck at
 tt on the extracted core, with everything else as in the bench, gave the
-following values.
+following values at the landed setting.
 
 .. list-table::
    :header-rows: 1
@@ -392,31 +418,16 @@ following values.
      - S3 part
      - S1 part
      - Differential part
-   * - gear, reltol 3e-4 (the bench, CI)
+   * - gear, reltol 3e-4 (the landed bench)
      - 0.026
      - -0.027
      - 0.062
      - -0.009
-   * - gear, reltol 3e-4, trtol 1
-     - 0.025
-     - -0.025
-     - 0.060
-     - -0.010
    * - gear, reltol 3e-4, step at most 1 ns
      - 0.050
      - -0.026
      - 0.083
      - -0.007
-   * - gear, reltol 1e-4
-     - 0.020
-     - -0.027
-     - 0.055
-     - -0.009
-   * - gear, reltol 3e-5
-     - 0.014
-     - -0.025
-     - 0.049
-     - -0.010
    * - gear, reltol 1e-5
      - 0.011
      - -0.024
@@ -428,13 +439,77 @@ following values.
      - 0.042
      - -0.003
 
-The tenfold tighter run (3e-5) moves E_on by 45 %, so the check that it
-moves by less than 10 % is not met, and a tenfold step from 1e-4 to 1e-5
-moves it by 45 % too. E_on is the sum of parts that cancel, and each part
-settles to within about 10 % while the sum does not. E_off moves by 1 %.
-The row needs E_on below E_off / 10, about 1.15 nA, and the largest E_on of
-every setting tried is 0.050 nA, 23 times below that. The ratio is
-therefore at least 230, and the printed figure is not a precise number.
+A tenfold tighter reltol moved E_on by 45 %, because E_on is the sum of parts
+that cancel and the default vntol (1 uV) and chgtol (1e-14 C) do not control
+a fraction of a microvolt. The bench now runs the Miller-on hold at reltol
+1e-4, vntol 1e-9, abstol 1e-15 and chgtol 1e-18 with a 1 ns step cap, from
+the start of the sampling phase of +4 uA to the end of the hold of -4 uA,
+and the rest loose. ngspice applies an option changed at a ``stop`` to the
+resumed run only when the run was started by ``run`` from a ``.tran`` line,
+not by a ``tran`` command (section 5.10). The row counts E_on's parts by
+their magnitudes, and the bench prints the signed sum beside it.
+
+On the layout before section 4.8, hand runs of the windowed deck gave the
+parts below. The window of the bench agrees within 0.3 % with reltol 1e-5,
+and with a run that was tight from the start, whose parts were -0.0236,
+0.0407 and -0.0107 nA. A window that starts 0.3 us before the first S1
+opening, so that the circuit has not settled at the tight setting, is 10 %
+off in the S1 part, so the window starts a whole sampling phase earlier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tight window
+     - S3 part
+     - S1 part
+     - Differential part
+     - ratio_held
+   * - from 4.99 us, reltol 1e-5
+     - -0.0237
+     - 0.0413
+     - -0.0107
+     - 152.6
+   * - from 4.99 us, reltol 1e-4
+     - -0.0238
+     - 0.0412
+     - -0.0107
+     - 152.5
+   * - from 5.3 us, reltol 1e-5
+     - -0.0237
+     - 0.0455
+     - -0.0109
+     - 144.0
+
+``make atten-pair`` runs the bench and a copy with reltol and vntol ten
+times tighter over the window, side by side. On the shielded layout (commit
+9542eea, extracted) they give ratio_held 73.080 and 73.081, S3 parts
+-0.02379 and -0.02371 nA, S1 parts 0.04133 and 0.04143 nA and differential
+parts -0.09256 and -0.09254 nA, so every part agrees within 0.4 %. The bench
+takes 7.8 CPU-minutes at tt and the tighter copy 16.
+
+5.9 Acquisition in operation
+----------------------------
+
+acq stepped the input 300 ns into a 2 us sampling phase, which the cell
+never sees. In operation it holds -4 uA and samples +4 uA from the start of
+the sampling phase, and the input reaches it through the input switch as
+S1 closes. The bench now takes that case, timed from S1 closing (phs_b
+through half the supply), and prints the time from the clock edge beside
+it. At ss_hot S1 closes 28.5 ns after the edge, and acquisition took
+318.2 ns from S1 and 346.7 ns from the edge (``signoff sim`` at ss_hot,
+commit a511d2a, extracted core).
+
+5.10 Options at a stop
+----------------------
+
+The tight window of atten first did nothing: after ``stop when time >``,
+``option reltol=...`` and ``resume``, the time points were as many as with
+no change. The ``option`` command sets the circuit's default task, and a
+``tran`` command runs a task of its own that resume keeps. A run started by
+``run`` from the deck's ``.tran`` line uses the default task, and then the
+changed options take effect on resume (a small RC deck gave 94 points loose
+and 527 with the options tightened at the stop). The Miller-off run of atten
+is a ``tran`` command with its own 5 ns step cap.
 
 6. Noise
 ========
