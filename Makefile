@@ -60,9 +60,10 @@ crossings: netlist layout
 mismatch: netlist layout
 	signoff sim signoff/extra/mismatch.toml lin atten -j $(JOBS)
 
-# Sixteen held samples of a full-scale sine near 470 kHz, at tt only.
+# 64 held samples of a full-scale sine at 484.375 kHz and their spectrum, at
+# tt and then ss_hot, one run at a time.
 sine: netlist layout
-	signoff sim signoff/extra/sine.toml sine --corner tt
+	signoff sim signoff/extra/sine.toml sine --corner tt,ss_hot -j 1
 
 clean:
 	rm -rf build

@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------------------
-# sine.tcl  sine fit of held samples, amplitude and aperture
+# sine.tcl  sine fit and spectrum of held samples
 # ------------------------------------------------------------------------------
 
 namespace eval sine {
-    namespace export fit measure
+    namespace export fit folded harmonics measure
 
-    variable frequency  468.75e3
-    variable count      16
+    variable count      64
+    variable bin        31
+    variable interval   1000.0
+    variable frequency  [expr {1e9 * $bin / ($count * $interval)}]
+    variable fullScale  4000.0
     variable resolution 0.5
     variable columns    {k period_ns edge_ns open_ns in_na out_na t_ns gate_v vdd_v}
 }
@@ -100,42 +103,107 @@ proc sine::invert {matrix count} {
 }
 
 # ------------------------------------------------------------------------------
+# Spectrum of a coherent record
+# ------------------------------------------------------------------------------
+
+# Bin of a harmonic after folding about Nyquist.
+proc sine::folded {harmonic bin count} {
+    set folded [expr {($harmonic * $bin) % $count}]
+    if {$folded > $count / 2} {
+        set folded [expr {$count - $folded}]
+    }
+    if {$folded == 0 || $folded == $bin} {
+        error "sine: harmonic $harmonic of bin $bin folds onto bin $folded of $count"
+    }
+    return $folded
+}
+
+# Fundamental, second and third harmonics, largest spur and SFDR of the held
+# samples, levels in dBc against the fundamental's bin.
+proc sine::harmonics {samples bin} {
+    set count [llength $samples]
+    set levels [::spectrum::amplitudes $samples]
+    set result [::spectrum::analyse $samples $bin]
+    set fundamental [dict get $result amplitude]
+    foreach harmonic {2 3} {
+        set at [folded $harmonic $bin $count]
+        set level [lindex $levels $at]
+        if {$level <= 0.0} {
+            error "sine: harmonic $harmonic in bin $at is exactly zero"
+        }
+        dict set result h${harmonic}_bin $at
+        dict set result h${harmonic}_dbc [expr {20.0 * log10($level / $fundamental)}]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
 # Held samples against the input
 # ------------------------------------------------------------------------------
 
-# The input column is the source sampled at S1's opening, so it must fit a
-# sine at the known frequency almost exactly, which checks that the deck and
-# this file agree on the frequency. The held samples are fitted at the clock
-# edges, and the phase between both fits is the aperture delay.
+# The input column is the source sampled at S1's opening. Fitted at the known
+# frequency, it checks that the deck and this file agree, and its residual
+# bounds the leakage of a record that is not exactly coherent. The held
+# samples are fitted at the clock edges, and the phase between both fits is
+# the aperture delay.
 proc sine::measure {rows} {
     variable frequency
     variable count
+    variable bin
+    variable interval
+    variable fullScale
     variable resolution
     variable columns
 
     if {[llength $rows] != $count} {
         error "sine: [llength $rows] samples, not $count"
     }
+
+    # one sample a clock period, read in hold
+    set first [lindex $rows 0 1]
     set edges {}
     set opens {}
+    set index 0
     foreach row $rows {
         lassign $row k period edge open input output when gate vdd
+        set expected [expr {$first + $index * $interval}]
+        if {$k != $index || abs($period - $expected) > 0.5} {
+            error [format "sine: row %d is sample %.0f of period %.0f ns, not sample %d of\
+                %.0f ns (slipped sample)" $index $k $period $index $expected]
+        }
+        if {$vdd < 1.5 || $vdd > 2.1} {
+            error "sine: sample $index read at a supply of $vdd V"
+        }
         if {$gate > $vdd / 3.0} {
-            error "sine: sample [format %.0f $k] read with the output switch open"
+            error "sine: sample $index read with the output switch open"
         }
         lappend edges [expr {$period + $edge}]
         lappend opens [expr {$period + $open}]
+        incr index
     }
     set inputs  [table::column $rows $columns in_na]
     set outputs [table::column $rows $columns out_na]
 
+    # input: known frequency, full scale, coherent
     lassign [fit $opens $inputs $frequency] inAmplitude inPhase inOffset inResidual inError
-    if {$inResidual > 1e-3 * $inAmplitude} {
-        error [format "sine: the input is not a sine at %.2f kHz (residual %.3g nA)" \
-            [expr {$frequency / 1e3}] $inResidual]
+    set kilohertz [expr {$frequency / 1e3}]
+    if {$inResidual > 1e-2 * $inAmplitude} {
+        error [format "sine: the input is not a sine at %.3f kHz (residual %.3g nA)" \
+            $kilohertz $inResidual]
     }
-    lassign [fit $edges $outputs $frequency] amplitude phase offset residual phaseError
+    if {abs($inAmplitude / $fullScale - 1.0) > 0.01} {
+        error [format "sine: input amplitude %.1f nA is not full scale, %.0f nA" \
+            $inAmplitude $fullScale]
+    }
 
+    # A residual of 1e-4 leaves the leakage of an off-bin input below about
+    # -85 dBc at the third harmonic's bin.
+    if {$inResidual > 1e-4 * $inAmplitude} {
+        error [format "sine: the input is not coherent at %.3f kHz (residual %.3g nA)" \
+            $kilohertz $inResidual]
+    }
+
+    lassign [fit $edges $outputs $frequency] amplitude phase offset residual phaseError
     set ratio [expr {$amplitude / $inAmplitude}]
     if {$ratio < 0.9 || $ratio > 1.1} {
         error [format "sine: amplitude ratio %.4f is outside 0.9 to 1.1" $ratio]
@@ -153,9 +221,10 @@ proc sine::measure {rows} {
     }
     set apertureError [expr {hypot($phaseError, $inError) / $omega}]
 
-    return [dict create amplitude_na $amplitude input_na $inAmplitude ratio $ratio \
+    set result [dict create amplitude_na $amplitude input_na $inAmplitude ratio $ratio \
         offset_na $offset residual_na $residual aperture_ns $aperture \
         aperture_sigma_ns $apertureError resolved [expr {$apertureError <= $resolution}]]
+    return [dict merge $result [harmonics $outputs $bin]]
 }
 
 # ------------------------------------------------------------------------------
@@ -165,6 +234,7 @@ proc sine::measure {rows} {
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root tcl table.tcl]
+    source [file join $root tcl spectrum.tcl]
 
     set rows [table::read [file join $env(SIGNOFF_DIR) sine.dat] sine $sine::columns]
     set result [sine::measure $rows]
@@ -184,4 +254,17 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         puts [format "note: aperture delay not resolved, its standard error of %.3f ns\
             from the fit's residuals is over %.1f ns" $sigma $sine::resolution]
     }
+
+    puts [format "fundamental_bin = %d" [dict get $result bin]]
+    puts [format "fundamental_na = %.3f" [dict get $result amplitude]]
+    puts [format "h2_bin = %d" [dict get $result h2_bin]]
+    puts [format "h2_dbc = %.2f" [dict get $result h2_dbc]]
+    puts [format "h3_bin = %d" [dict get $result h3_bin]]
+    puts [format "h3_dbc = %.2f" [dict get $result h3_dbc]]
+    puts [format "spur_bin = %d" [dict get $result spur_bin]]
+    puts [format "spur_dbc = %.2f" [dict get $result spur_dbc]]
+    puts [format "sfdr_db = %.2f" [dict get $result sfdr_db]]
+    puts [format "note: %d samples at %.3f kHz and 1 MS/s, %d periods of the sine,\
+        levels in dBc at the folded bins" $sine::count [expr {$sine::frequency / 1e3}] \
+        $sine::bin]
 }
