@@ -196,9 +196,9 @@ proc sine::measure {rows} {
             $inAmplitude $fullScale]
     }
 
-    # A residual of 1e-4 leaves the leakage of an off-bin input below about
-    # -85 dBc at the third harmonic's bin.
-    if {$inResidual > 1e-4 * $inAmplitude} {
+    # A residual of 1e-5 keeps the leakage of an off-bin input below about
+    # -100 dBc in every bin. An input 1 Hz off gives 8e-5.
+    if {$inResidual > 1e-5 * $inAmplitude} {
         error [format "sine: the input is not coherent at %.3f kHz (residual %.3g nA)" \
             $kilohertz $inResidual]
     }

@@ -100,7 +100,7 @@ test sine-frequency {an input at 468.75 kHz fails} -body {
     sineFigures sine_frequency.dat
 } -returnCodes error -match glob -result {*input is not a sine at 484.375 kHz*}
 
-test sine-coherent {an input at 484.35 kHz is not coherent} -body {
+test sine-coherent {an input 1 Hz off is not coherent} -body {
     sineFigures sine_coherent.dat
 } -returnCodes error -match glob -result {*input is not coherent at 484.375 kHz*}
 
