@@ -21,6 +21,9 @@ vpa     pa 0 pulse(0 1 0 1n 1n 499n 1u)
 * after the ramp as in lin.
 vsig    sig 0 sin(0 4 484.375k 4.5u)
 
+* A tenfold tighter reltol moved H3 by 0.06 dB at tt, and a 1 ns step cap by
+* 0.2 dB. H2 read from -120 to -113 dBc over the three settings, so it is
+* not resolved.
 .options method=gear reltol=3e-4
 .save v(vdd) v(sig) v(clka) v(xa.phs_b) v(xa.phh_b) v(xb.phe) i(vmp) i(vmn)
 +     v(xa.xcore.sp) v(xa.xcore.sn)
