@@ -71,9 +71,10 @@ atten-pair: netlist layout
 	    || { echo "atten-pair: the tight setting of benches/atten.sp was not found"; exit 1; }
 	signoff sim signoff/extra/atten.toml atten atten_tighter --corner tt -j 2
 
-# Sixteen held samples of a full-scale sine near 470 kHz, at tt only.
+# 64 held samples of a full-scale sine at 484.375 kHz and their spectrum, at
+# tt and then ss_hot, one run at a time.
 sine: netlist layout
-	signoff sim signoff/extra/sine.toml sine --corner tt
+	signoff sim signoff/extra/sine.toml sine --corner tt,ss_hot -j 1
 
 clean:
 	rm -rf build
