@@ -72,9 +72,9 @@ atten-pair: netlist layout
 	signoff sim signoff/extra/atten.toml atten atten_tighter --corner tt -j 2
 
 # 64 held samples of a full-scale sine at 484.375 kHz and their spectrum, at
-# tt and then ss_hot, one run at a time.
+# tt and ss_hot, both corners at once.
 sine: netlist layout
-	signoff sim signoff/extra/sine.toml sine --corner tt,ss_hot -j 1
+	signoff sim signoff/extra/sine.toml sine --corner tt,ss_hot -j 2
 
 clean:
 	rm -rf build
@@ -161,9 +161,9 @@ plots:
 	tclsh tcl/plots.tcl $(RUN) $(MODEL_SINE) $(PLOTS)
 
 # Tables of the datasheet from the same run, the kh_core configuration's run
-# and the sine testbench at tt (make sine).
+# and the sine testbench at tt and ss_hot (make sine).
 CORE ?= build/signoff/kh_core
-SINE ?= build/signoff/sine.sim.sine/spec/sine/tt
+SINE ?= build/signoff/sine.sim.sine/spec/sine
 
 datasheet:
 	tclsh tcl/datasheet.tcl $(RUN) $(CORE) $(SINE)

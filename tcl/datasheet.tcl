@@ -194,13 +194,41 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
     }
     lappend line [expr {[dict exists $kinds $name] ? [dict get $kinds $name] : "extracted"}]
     lappend table $line
-    if {$name eq "acq"} {
-        set line [list "$label, kh_core configuration" [limitText $row]]
-        foreach corner $corners {
-            lappend line [rounded [dict get $coreValues acq $corner]]
+    switch $name {
+        acq {
+            set line [list "$label, kh_core configuration" [limitText $row]]
+            foreach corner $corners {
+                lappend line [rounded [dict get $coreValues acq $corner]]
+            }
+            lappend line extracted
+            lappend table $line
+            set line [list "Acquisition timed from the clock edge (ns)" ""]
+            foreach corner $corners {
+                lappend line [rounded [figure [file join $run spec acq $corner] t_acq_edge_ns]]
+            }
+            lappend line extracted
+            lappend table $line
         }
-        lappend line extracted
-        lappend table $line
+        gain {
+            set line [list "Current gain for a 10-bit pipeline stage, stretch" "0.9987 to 1.0013"]
+            foreach corner $corners {
+                lappend line [shown gain [dict get $rowValues gain_stage $corner]]
+            }
+            lappend line extracted
+            lappend table $line
+        }
+        offset {
+            set samples [lsort -dictionary [glob -nocomplain -directory [file join $run spec offset] tt_sample_*]]
+            if {[llength $samples] != 20} {
+                error "datasheet: [llength $samples] offset samples in $run, not 20"
+            }
+            set sum 0.0
+            foreach folder $samples {
+                set sum [expr {$sum + [figure $folder ioff_na]}]
+            }
+            lappend table [list "Offset mean, 20 samples (nA)" "" \
+                [rounded [expr {$sum / [llength $samples]}]] "" "" "" extracted]
+        }
     }
 }
 
@@ -215,6 +243,31 @@ lappend table $line
 writeTable [file join $root doc characteristics.rst] "" \
     "The table gives each row at every corner where it runs, from run folders [file tail $run] and [file tail $core]." \
     {Row Limit tt ss_cold ss_hot ff_hot Netlist} $table
+
+# ------------------------------------------------------------------------------
+# Injection attenuation at tt
+# ------------------------------------------------------------------------------
+
+set folder [file join $run spec atten tt]
+set atten {}
+foreach {name label} {
+    ei_off_na      "Held-current error with Miller off, E_off (nA)"
+    ei_on_s3_na    "Miller on, S3's common-mode step through gm_p - gm_n (nA)"
+    ei_on_s1_na    "Miller on, S1's common-mode step through gm_p - gm_n (nA)"
+    ei_on_dm_na    "Miller on, differential step (nA)"
+    ei_on_na       "E_on, sum of the parts' magnitudes (nA)"
+    ei_on_sum_na   "E_on, magnitude of the parts' sum (nA)"
+    ratio_held     "E_off over E_on by magnitudes (the row)"
+    ratio_held_sum "E_off over E_on from the sum"
+    e_off_uv       "Differential gate error with Miller off (uV)"
+    e_on_uv        "Differential gate error with Miller on (uV)"
+    ratio          "Gate-voltage ratio"
+} {
+    lappend atten [list $label [rounded [figure $folder $name]]]
+}
+writeTable [file join $root doc attenuation.rst] "" \
+    "The attenuation at tt splits as follows, from run folder [file tail $run] (atten testbench, extracted core, Miller-on hold at the tight setting)." \
+    {Figure Value} $atten
 
 # ------------------------------------------------------------------------------
 # Timing
@@ -241,22 +294,34 @@ foreach corner $corners {
 }
 lappend timing $line
 
-set sineFigures [figures $sine]
-foreach name {amplitude_na ratio aperture_ns} {
-    if {![dict exists $sineFigures $name]} {
-        error "datasheet: $sine printed no $name"
-    }
-}
 writeTable [file join $root doc timing.rst] "" \
     "The phase generator's events and the power-up time follow at each corner, from run folder [file tail $run] (phase and func testbenches, extracted core)." \
     {Event tt ss_cold ss_hot ff_hot} $timing
-set channel [open [file join $root doc timing.rst] a]
-puts $channel ""
-puts $channel [format "A full-scale sine of 468.75 kHz, run once at tt through two cells (run folder %s, extracted core), is held with an amplitude of %.1f nA, %.4f of the input's. The phase of a sine fitted to the held samples puts the effective sampling instant %.1f ns before A's falling clock edge, an aperture delay of %.1f ns. S1 opens t_d + t_e after the edge, and the memory current lags the input by about the time constant tau, which moves the instant ahead of the edge." \
-    [file tail [file dirname [file dirname [file dirname $sine]]]] \
-    [dict get $sineFigures amplitude_na] [dict get $sineFigures ratio] \
-    [expr {-[dict get $sineFigures aperture_ns]}] [dict get $sineFigures aperture_ns]]
-close $channel
+
+# ------------------------------------------------------------------------------
+# Sine, transistors against the model
+# ------------------------------------------------------------------------------
+
+set spectra {}
+set apertures {}
+foreach corner {tt ss_hot} {
+    set transistor [figures [file join $sine $corner]]
+    set modelled [figures [file join $run spec model $corner]]
+    foreach {name label} {h2_dbc "H2 (dBc)" h3_dbc "H3 (dBc)" spur_dbc "largest spur (dBc)"} {
+        foreach source [list $transistor $modelled] key [list $name sine64_$name] {
+            if {![dict exists $source $key]} {
+                error "datasheet: the $corner sine printed no $key"
+            }
+        }
+        lappend spectra [list "$corner, $label" [rounded [dict get $transistor $name]] \
+            [rounded [dict get $modelled sine64_$name]]]
+    }
+    lappend apertures [format "%.4f of the input's amplitude and an aperture delay of %.1f ns at %s" \
+        [dict get $transistor ratio] [dict get $transistor aperture_ns] $corner]
+}
+writeTable [file join $root doc sine.rst] "" \
+    "A full-scale sine of 484.375 kHz, 64 samples of 31 cycles, gives the following spectra through two cells (make sine, run folder [file tail [file dirname [file dirname $sine]]], extracted core) and in the model at the same frequency and length (run folder [file tail $run]). The held samples show [join $apertures {, and }]." \
+    {{Corner and figure} Transistors Model} $spectra
 
 # ------------------------------------------------------------------------------
 # Model parameters
@@ -264,9 +329,10 @@ close $channel
 
 set parameters {}
 foreach {name label} {
-    tau_ns      "sampling time constant tau (ns)"
+    tau_ns      "sampling time constant tau, from a step (ns)"
+    c_g_ff      "gate capacitance while sampling, C_G (fF)"
     sample_ns   "sampling window (ns)"
-    a_dm        "amplifier gain in hold, A_d"
+    a_dm        "amplifier gain in hold, X to Y"
     c1_ff       "C1 (fF)"
     c3_ff       "C3 (fF)"
     cg_ff       "other gate capacitance Cg (fF)"
@@ -274,6 +340,12 @@ foreach {name label} {
     co2_ff      "X to Y, Co2 (fF)"
     c_m_pf      "hold capacitance C_M, equation (7) (pF)"
     attenuation "C_M over the Miller-off capacitance"
+    step_off_uv "Miller-off gate step at full scale (uV)"
+    step_on_uv  "Miller-on gate step at full scale, measured (uV)"
+    step_on_eq7_uv "the same from equation (7) (uV)"
+    input_shift_uv "amplifier input shift in hold at full scale (uV)"
+    step_on_model_uv "Miller-on gate step of the model (uV)"
+    step_ratio  "model over measured"
     gain        "model gain"
     sig_err_off_na "model error with Miller off (nA)"
 } {
@@ -305,4 +377,4 @@ writeTable [file join $root doc noise_parts.rst] "" \
     "The estimate at tt splits into three parts, from run folder [file tail $run] (noise testbench, extracted core, gm_eff [rounded [figure $folder gm_eff_us]] uS)." \
     {Part {nA rms}} $noise
 
-puts "wrote doc/characteristics.rst, timing.rst, model_parameters.rst and noise_parts.rst"
+puts "wrote doc/characteristics.rst, attenuation.rst, timing.rst, sine.rst, model_parameters.rst and noise_parts.rst"

@@ -5,7 +5,7 @@
 package require math::linearalgebra
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {table bestfit settle spectrum modelfit} {
+foreach library {table bestfit settle spectrum sine modelfit} {
     source [file join $root tcl $library.tcl]
 }
 namespace import modelfit::*
@@ -254,11 +254,15 @@ foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv dvx_on_uv gain} {
 puts $channel "end"
 close $channel
 
-# Runs the model, and returns its table and the hold capacitance it used.
-proc model {men mode} {
-    set out [sibling model_${mode}_men$men.dat]
-    set log [sibling model_${mode}_men$men.log]
-    if {[catch {exec $::binary +params=$::params +men=$men +mode=$mode +out=$out > $log 2>@1} message]} {
+# Runs the model, and returns its table and the hold capacitances it used.
+proc model {men mode {name ""} {arguments {}}} {
+    if {$name eq ""} {
+        set name ${mode}_men$men
+    }
+    set out [sibling model_$name.dat]
+    set log [sibling model_$name.log]
+    if {[catch {exec $::binary +params=$::params +men=$men +mode=$mode +out=$out {*}$arguments \
+            > $log 2>@1} message]} {
         error "model: the model failed on $mode with men $men ($message), see $log"
     }
     set channel [open $log r]
@@ -289,6 +293,14 @@ set sine [lindex [model 1 sine] 0]
 file copy -force $sine [sibling model_sine.dat]
 set sfdr [spectrum::sfdr $sine]
 
+# The transistor sine's record, 64 samples of 31 cycles, for the datasheet
+set record [lindex [model 1 sine sine64 {+points=64 +cycles=31}] 0]
+set rows [table::read $record model_sine $columns]
+if {[llength $rows] != 64} {
+    error "model: [llength $rows] points in the 64-point sine"
+}
+set spectrum64 [sine::harmonics [table::column $rows $columns out_na] 31]
+
 # Equation (7) against the transistors: the Miller-off step scaled by the
 # model's C_off / C_M, with the amplifier's measured input shift through
 # K_X / C_M, must land within a factor of two of the Miller-on step measured
@@ -306,6 +318,10 @@ puts [format "sig_err_na = %.4f" $sig_err]
 puts [format "sfdr_db = %.2f" $sfdr]
 puts [format "gain = %.6f" $model_gain]
 puts [format "sig_err_off_na = %.4f" $sig_err_off]
+foreach name {h2_dbc h3_dbc spur_dbc} {
+    puts [format "sine64_$name = %.2f" [dict get $spectrum64 $name]]
+}
+puts [format "sine64_spur_bin = %d" [dict get $spectrum64 spur_bin]]
 puts [format "tau_ns = %.2f" $tau_ns]
 puts [format "sample_ns = %.1f" $sample_ns]
 puts [format "a_dm = %.1f" $a_dm]
