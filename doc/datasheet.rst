@@ -13,7 +13,7 @@ kernelhold is a fully differential switched-current track-and-hold for the
 stages of a current-mode pipelined ADC. It samples a differential current of
 +-4 uA on a bias of 10 uA per side at 1 MS/s and delivers it, held, into the
 next identical cell. The cell runs from 1.62 to 1.98 V over -40 to 125 C on
-SKY130 and takes 91.2 uW at 1.8 V and 27 C.
+SKY130 and takes POWER_UW uW at 1.8 V and 27 C.
 
 Each side has a cascoded nfet_01v8_lvt memory transistor over a res_high_po
 source resistor, fed by a cascoded pfet_01v8 source of 10 uA. While the cell
@@ -137,29 +137,40 @@ C).
 
 Every transistor-level figure is taken with the extracted kh_core inside
 two whole cells, the other blocks being xschem netlists with junction areas.
-The run is the ``signoff run`` of both configurations on commit 4dcf6cb,
-planted faults included, which took 11.5 minutes of wall time and 64.3
-CPU-minutes on 8 cores. The signoff report labels the netlist of every row
-of the kernelhold configuration "schematic", while each deck's cells show
-kh_core taken from its extraction. The kh_core configuration labels the same acq
-figures "layout". Model rows come from the model bench of the same run.
+The run is the whole of ``bash .ci/run`` on commit CI_COMMIT, planted faults
+included. Four of the five leaves are schematics, so the signoff report
+labels the rows of the kernelhold configuration "met on the schematic",
+while its notes and each deck's cells show kh_core taken from its
+extraction. The kh_core configuration labels the same acq figures "layout".
+The pm and noise figures come from a static analysis of one cell with ideal
+DC levels on the switch gates and a 1 TH inductor that closes X to Y for
+the operating point only. Model rows come from the model bench of the same
+run.
 
 .. include:: characteristics.rst
 
 The noise figure is an estimate from .noise and kT/C (section 6), not a
-periodic noise analysis, and it misses its limit (section 9). The
-attenuation ratio is not resolved by the simulator: with Miller off the
-held-current error at full scale is 11.5 nA, and with Miller on it lies
-below 0.05 nA at every tolerance tried, so the ratio is at least 230 and
-the printed value is not a precise number (design notes, section 5.8).
+periodic noise analysis, and it misses its limit (section 9).
+
+The attenuation is taken on the held current at full scale. With Miller on,
+the error is a fraction of a microvolt of gate voltage, so that hold runs at
+a tight setting (reltol 1e-4, vntol 1e-9, abstol 1e-15, chgtol 1e-18, 1 ns
+step cap), which a tenfold tighter reltol and vntol reproduce within 0.4 %
+in every part (``make atten-pair`` on commit 9542eea). The row counts the
+Miller-on error as the sum of its parts' magnitudes, because the parts
+partly cancel.
+
+.. include:: attenuation.rst
 
 The held-current error against input at every corner is plotted below. Each
 curve is the corner's deviation from its own best-fit line.
 
 .. image:: held_error.png
 
-The acquisition of the -4 to +4 uA step is plotted below at every corner,
-as the distance of the memory current from its final value.
+Acquisition is measured as in operation: the cell held -4 uA and samples
++4 uA, timed from the instant S1 closes, which is 20 to 30 ns after the
+clock edge. It is plotted below at every corner, as the distance of the
+memory current from its value at the end of a 2 us sampling phase.
 
 .. image:: acquisition.png
 
@@ -174,19 +185,20 @@ opened.
 
 .. include:: timing.rst
 
-The phase generator holds its own rows at every corner: phe_b within 0.2 ns
-of phe, both handover margins at least 2 ns, a sampling window of at least
-450 ns, and S3 open at least 1 ns before S1 starts to open. The sine run
-is ``make sine`` on commit bcc9d47, whose circuits and sine testbench are
-those of the run of section 4.
+The phase generator holds its own rows at every corner, read in the
+two-cell rig with the extracted core: phe_b within 0.2 ns of phe, both
+handover margins at least 2 ns, a sampling window of at least 450 ns, and
+S3 open at least 1 ns before S1 starts to open.
 
 6. Noise
 ========
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the held-current noise is an estimate from .noise and kT/C.
-The frozen part is the noise of the sampling network on the gate, less the
-share that X carries with it, integrated and multiplied by gm_eff. The hold
+The frozen part is the noise of the sampling network on
+V_G - (1 + Co1/C1) V_X, which holds the charge that S3 freezes on X,
+integrated and multiplied by gm_eff. C1 and Co1 are measured by AC
+injection in the same run. The hold
 part is the amplifier loop's noise on the gates in hold. The direct part is
 the output noise of the holding cell through the next cell's sampling pole.
 The next cell samples all three, so the estimate counts all three.
@@ -201,26 +213,62 @@ The spectra of the three parts are plotted below.
 ========
 
 model/kh_model.sv is a real-number SystemVerilog model of the cell for the
-chip's simulations in Verilator. It takes one sample per call (class
-kh_cell in package kh_model, ``sample(i_in)`` in nA), and men is a static
-argument of its constructor. Each call settles the memory current with the
-time constant tau over the sampling window, adds the differential injection
-gm_eff dq / (2 C_M), with C_M from equation (7) of Bernal, Cousineau and
-Lescure, "A Fully Differential CMOS Current Memory Cell for Space-Embedded
-Analog-to-Digital Converters" (IEEE Trans. Instrumentation and Measurement,
-section IV.B), adds the common-mode term (gm_p - gm_n) dv_cm, and applies
-the held gain of the drain resistance.
-The journal has withdrawn that article, so the model uses its equation and
-cites the technique to Wu, Cheng and Cho (section 1).
+chip's simulations in Verilator (class kh_cell in package kh_model).
+``track(i_in, dt)`` follows the input over the sampling window, each side
+with its own time constant C_G / gm_eff at its present current, and
+``hold()`` returns the held current in nA. The hold adds the differential
+injection gm_eff dq / (2 C_M), with C_M from equation (7) of Bernal,
+Cousineau and Lescure, "A Fully Differential CMOS Current Memory Cell for
+Space-Embedded Analog-to-Digital Converters" (IEEE Trans. Instrumentation
+and Measurement, section IV.B), the gate step of the amplifier's input
+shift in hold through the same charge balance, the common-mode term
+(gm_p - gm_n) dv_cm, and the held gain of the drain resistance. The journal
+has withdrawn that article, so the model uses its equation and cites the
+technique to Wu, Cheng and Cho (section 1). The equation's A_d / 2 is taken
+as the measured gain from a gate's X to its own Y, which a hold run's gate
+capacitance at 1 kHz confirms (design notes, section 9.8).
+
+model/kh_cell_real.sv wraps the class in a module with real ports for a
+chip's simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - high while the cell samples
+   * - men
+     - input
+     - Miller enable, read at each falling edge of clk
+   * - i_in
+     - input, real
+     - differential input current (A)
+   * - i_out
+     - output, real
+     - held current while clk is low, 0 while it is high (A)
+   * - PARAMS
+     - parameter
+     - path of the corner's parameter file
+
+``make model-params`` copies the parameter file of each corner from the
+sign-off run into model/params, and each file names the run and commit it
+came from. A testbench chains two modules, A on clk and B on the inverted
+clock, and checks B against the class fed A's held output and against A's
+sample within the cell's budget (``make test``).
 
 The model bench (tcl/model.tcl) makes the parameters at each corner from
 block runs of the cell's own netlists: gm of each side from a DC sweep while
-sampling, tau from a -4 to +4 uA step, the held gain from a DC sweep in hold
-with the gates forced to their sampled voltages, C1, C3, Cg, Co1 and Co2
-from AC injection at the gates, X and Y in hold, the amplifier gain A_d from
-an AC run in hold, and S1's charge dq and the common-mode gate steps from
-one hold phase at five levels with Miller on and off. The fitted values
-follow.
+sampling, C_G from a -4 to +4 uA step's time constant, the held gain from a
+DC sweep in hold with the gates forced to their sampled voltages, C1, C3,
+Cg, Co1 and Co2 from AC injection at the gates, X and Y in hold, the
+amplifier gain from an AC run in hold, and from the two-cell rig in its
+periodic state S1's charge dq, the common-mode gate steps and the
+amplifier's input shift in hold. The bench fails where the Miller-on gate
+step that the model predicts departs from the one measured in the rig by
+more than a factor of two. The fitted values follow.
 
 .. include:: model_parameters.rst
 
@@ -228,10 +276,20 @@ The model then runs 1025 levels from -4 to +4 uA and a 4096-point coherent
 full-scale sine of 489.99 kHz at 1 MS/s. At tt the bench also runs its own
 17-level transistor sweep, as the lin testbench does, and compares the two
 sets of deviations from their best-fit lines point by point (model
-agreement in section 4). The transistors show a bow of even order, lower at
-both ends of the range, which the model does not have. Its deviations stay
-within 0.25 nA of the transistors' all the same. The model's sine
-spectrum at tt is plotted below.
+agreement in section 4). At tt the model agrees within MODEL_AGREE nA,
+where an ideal straight line scores IDEAL_LINE nA, so the model carries part
+of the transistors' bow but not all of it. Its gain is GAIN_DIFF above the
+transistors', most of which is the 50 MOhm of the testbench's input source,
+0.064 % of the input at 31 uS, which the model does not have.
+
+The model's spectrum is compared below with the transistors' at the same
+frequency and length.
+
+.. include:: sine.rst
+
+SINE_SENTENCE
+
+The model's 4096-point sine spectrum at tt is plotted below.
 
 .. image:: model_sine.png
 
@@ -247,7 +305,11 @@ mirrored about a vertical axis with the clocks entering on it. It is
 DRC-clean and matches its schematic in the run of section 4. Read from the
 extraction, the X-to-Y capacitance is 1.02 fF on the p side and 1.04 fF on
 the n side (design notes, section 8), against C1/200 (3.2 fF). The model's
-AC fit in the same run gives 1.009 fF for the half circuit at tt.
+AC fit gives CO2_FF fF for the half circuit at tt. X is a virtual ground in
+hold, where a charge counts about a hundred times more than on a gate, so
+the outputs, whose voltage steps with the signal in hold, are flanked by
+vss strips on metal4. They leave 1.7 aF from each output to its X, and
+5.7 aF remain from each drain to its X (design notes, section 4.8).
 
 .. image:: kh_core_layout.png
 
@@ -257,7 +319,8 @@ AC fit in the same run gives 1.009 fF for the half circuit at tt.
 The held-current noise estimate misses its limit of 5 nA rms at tt
 (section 6). Three recorded attempts took it from 8.45 nA to 7.43 nA (source
 and memory resistors of 22 and 24 kOhm) and to 7.06 nA (1 pF on each
-amplifier output). The source and memory resistors give about 60 % of the
+amplifier output), and with C1 and Co1 measured in its own run the bench
+reads NOISE_FIGURE nA. The lock marks the row out of reach. The source and memory resistors give about 60 % of the
 direct part through the next cell's sampling bandwidth, and acquisition at
 ss_hot bounds that bandwidth, so this topology floors near 7 nA. A lower
 figure needs a narrower sampling bandwidth late in the sampling phase or a

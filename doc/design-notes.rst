@@ -549,7 +549,13 @@ attempts were recorded, each on the netlists of its time.
      - 5.18
      - ``signoff sim``, extracted
 
-All figures are nA rms of differential held current. Attempt 2 on the
+All figures are nA rms of differential held current. The bench carried
+Co1 and C1 as typed constants of 30 fF and 0.8 pF for the frozen part's
+V_G - (1 + Co1/C1) V_X. It now measures both by AC injection in hold in its
+own run (96.3 and 646.1 fF at tt) and forms the frozen spectrum from those
+of V_G, V_X and V_G - V_X, which carry their correlation. On the attempt 3
+netlists that gives 7.15 nA (``signoff sim`` of noise at tt, commit a511d2a,
+extracted core). Attempt 2 on the
 schematic with C1 at 15 units went from 8.22 to 7.60 nA. In attempt 3 the
 schematic went from 8.13 to 7.55 nA with 1 pF and to 7.28 nA with 2 pF,
 which was not taken because acquisition at ss_hot then passes 315 ns on the
@@ -1030,3 +1036,125 @@ under the 120 uW limit, so the fault was not caught. With both resistors
 ten times short, as a value copied to both sides would leave them, power
 reads 129.3 uW at tt (faults check of the run behind the README's table)
 and the row fails.
+
+9.8 Amplifier gain in equation (7)
+----------------------------------
+
+The model took the measured gain a_dm, the differential output over the
+differential input, as the A_d of equation (7) and so used a_dm / 2 where
+the equation has A_d / 2. In a hold run with a unit charge injected at the
+gates, the half circuit's gate capacitance at 1 kHz was 69.2 pF at tt, and
+a test charge of 1 fC a side in the middle of a hold phase gave 69.0 pF
+(hand runs on the extracted core, commit 9542eea). Equation (7) gives
+67.1 pF with a_dm in place of A_d / 2 and 50.2 pF with a_dm / 2, so the
+model now reads a_dm as the gain from a gate's X to its own Y. At ss_hot
+the same test charge gave 88.4 pF against 89.2 pF from the equation.
+
+9.9 Injection from the rig and the check of equation (7)
+--------------------------------------------------------
+
+The injection runs held their inputs on dp and dn through the hold, with
+no steering and no next cell, and read the first hold after an operating
+point. They now run the two-cell rig: A samples +4, -4, +2, -2 and 0 uA in
+periods 5 to 9, Miller on and then off, and each hold phase of the clocked,
+periodic state is read. The Miller-on hold of +4 and -4 uA runs at the
+tight setting of atten (section 5.8). The Miller-off steps give dq, both
+runs give the common-mode steps, and the bench fails where the Miller-on
+step that the model predicts departs from the measured one by more than a
+factor of two.
+
+With the outputs coupled to X (section 4.8) the measured Miller-on step at
+tt was -0.35 uV against -5.3 uV from equation (7), a factor of 15. The
+charge that the drain step put on X was about 1.8 aC a side, and X, a
+virtual ground, moves the gates by K_X / C_M of a charge there, about 100
+times as much as a charge on the gates. With the outputs shielded, the
+four corners gave the figures below (``signoff sim`` of the model bench at
+every corner on commit 01a6486, extracted core). Full-scale steps are half
+the difference of the differential gate steps at +4 and -4 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Miller-off step (uV)
+     - -412.1
+     - -393.0
+     - -468.4
+     - -481.2
+   * - Miller-on step, measured (uV)
+     - -3.03
+     - -2.45
+     - -10.46
+     - -9.94
+   * - equation (7) (uV)
+     - -5.18
+     - -4.24
+     - -5.18
+     - -8.82
+   * - equation (7) over measured
+     - 1.71
+     - 1.73
+     - 0.496
+     - 0.887
+   * - amplifier input shift in hold (uV)
+     - -0.15
+     - -0.36
+     - -8.20
+     - -3.27
+   * - model, with the shift (uV)
+     - -5.36
+     - -4.65
+     - -14.49
+     - -12.69
+   * - model over measured
+     - 1.77
+     - 1.90
+     - 1.39
+     - 1.28
+
+At ss_hot equation (7) alone gave half the measured step. Waveforms of the
+Miller-on hold at ss_hot (hand run of the model's injection deck, tight
+setting) showed X settling 7.5 uV below -Y / a_dm at +4 uA and 8.9 uV above
+it at -4 uA, while a test charge in the same hold gave the gain of the AC
+run (Y / X of 1438 against 1485) and C_M of 88.4 pF. The amplifier's input
+thus shifts in hold with the signal, which equation (7) takes as zero. The
+same charge balance with Y = -a_dm (X - dv_x) moves the gates by
+K_X dv_x / C_M, K_X = a_dm (C3 - (a_dm C3 - C1) Co2 / (C1 + Co1 + (1 + a_dm)
+Co2)), about 1.1 dv_x. The bench measures dv_x on X and Y in the same hold
+phases, and the model adds that term with Miller on. The remaining gap at
+tt and ss_cold is the 7 aF that still couples dp and the outputs to X. The
+shift's cause inside the amplifier has not been found, and ss_cold stands
+within 5 % of the check's bound.
+
+9.10 Tracking and the sine spectrum
+-----------------------------------
+
+The model treated each sample as a step, so its spectrum held only the
+static bow of its fits (SFDR of 79.6 to 92.7 dB), while a transistor sine of
+the first cut near Nyquist showed a third harmonic near -76.5 dBc at tt. It
+now tracks the input over the sampling window on each side with
+tau = C_G / gm at the side's present current, C_G being the step's time
+constant times the slower side's gm at +4 uA, and its SFDR over 4096 points
+falls to 68.0 to 74.4 dB (model bench at every corner, commit 01a6486).
+The transistor sine (``make sine``) lags the input by 28.9 ns at tt and
+38.7 ns at ss_hot while it samples, about 24 % less than the step's time
+constant of 37.8 and 51.0 ns, because the step's tail is set by a slower
+pole of the sampling network than the one that sets a sine's lag. The
+model takes tau from the step as the architecture gives it, so it shows
+more tracking distortion than the transistors (section 7 of the datasheet).
+
+9.11 Gain against the transistors
+---------------------------------
+
+The model's gain is 0.99904 at tt and the transistors' 0.99831 over the
+same 17 levels (model.gain_diff 0.00073, model bench on commit 01a6486). The
+rig's input source has 50 MOhm in parallel, which takes
+1 / (gm_eff 50 MOhm), 0.064 %, of the input away from a diode-connected cell
+at 31 uS, and the model has no input source. The agreement row compares
+deviations from each one's own line, so the gain difference does not enter
+it. An ideal straight line scores 0.33 nA on that row against the model's
+0.20 nA at tt.

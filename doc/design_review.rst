@@ -12,7 +12,8 @@ showed, its severity, the fix or the reason for none, and the run of this
 project that covers it. DR1 to DR8 come from the first review. DR9 comes
 from a second reading of the plan and the specification, and was then
 checked by simulation. DR10 to DR18 come from the review of the first whole
-circuit and of the revised plan.
+circuit and of the revised plan, and DR19 to DR25 from the review of the
+landed cell with its drawn core, its model and its datasheet.
 
 1. Findings
 ===========
@@ -170,3 +171,77 @@ The table lists every finding that held for the plan.
      - C1 of 12 units and the split resistors give 313.6 ns on the
        schematic and 326.2 ns extracted at ss_hot.
      - acq at every corner in both configurations, in CI
+   * - DR19
+     - The attenuation row passed on a Miller-on error below the
+       simulator's resolution, whose parts cancelled. A tenfold tighter
+       reltol moved E_on by 45 %.
+     - serious
+     - The Miller-on hold runs at reltol 1e-4, vntol 1e-9, abstol 1e-15
+       and chgtol 1e-18 with a 1 ns step cap, from a settled state over the
+       phases read. ratio_held counts E_on's parts by magnitude, and the
+       bench prints the parts and both ratios. ``make atten-pair`` shows a
+       tenfold tighter setting within 0.4 % of every part (design notes,
+       section 5.8).
+     - atten at tt, in CI, and ``make atten-pair``
+   * - DR20
+     - The model's injection runs held the inputs through the hold with no
+       next cell, dropped the Miller-on step and took dv_cm from a first
+       hold.
+     - serious
+     - The injection runs use the two-cell rig in its periodic state. The
+       bench fails where the model's Miller-on step departs from the
+       measured one by more than a factor of two. It found the outputs
+       coupled to X (now shielded), the half-circuit gain of equation (7)
+       and an amplifier input shift in hold, which the model now carries
+       (design notes, sections 4.8, 9.8 and 9.9). It also fails on a
+       non-positive Co1 and a hold table without its 17 levels, and prints
+       model.gain_diff.
+     - model bench at every corner, in CI
+   * - DR21
+     - The model treated each sample as a step, so its spectrum lacked the
+       tracking distortion near Nyquist.
+     - serious
+     - Each side tracks the input over the sampling window with
+       tau = C_G / gm at its present current. ``make sine`` runs a 64-point
+       transistor sine at tt and ss_hot, and the datasheet sets H2, H3 and
+       the largest spur beside the model's at the same frequency and length
+       (design notes, section 9.10).
+     - model bench at every corner, in CI, and ``make sine``
+   * - DR22
+     - model.agree_na alone cannot tell a model from none: an ideal
+       straight line scored 0.385 nA.
+     - moderate
+     - The bench prints the ideal line's score and model.gain_diff beside
+       the agreement, and the datasheet states what they show.
+     - model bench at tt, in CI
+   * - DR23
+     - Acquisition was measured on a step in the middle of a sampling
+       phase, gentler than operation.
+     - serious
+     - acq.t_acq_ns is the real-operation case, timed from S1 closing, and
+       acq.t_acq_edge_ns from the clock edge is printed (design notes,
+       section 5.9).
+     - acq at every corner in both configurations, in CI
+   * - DR24
+     - The phase rows were judged on copied switches and ideal node
+       voltages.
+     - moderate
+     - The six rows are read in the two-cell rig with the extracted core
+       (design notes, section 2.7). phase_early_tap still fails
+       phase_early.
+     - phase at every corner, in CI, and its planted fault
+   * - DR25
+     - The noise bench typed Co1 and C1, the best-fit tests never pinned
+       the sign of the worst deviation, the offset's sigma hid its mean,
+       the README called signoff's schematic label a mislabel, and the
+       model had no module with ports nor committed parameter files.
+     - moderate
+     - The noise bench measures C1 and Co1 in its own run. The best-fit
+       tests pin a negative worst deviation's sign and place, and an
+       inverted sweep and a mid-rail gate both fail. The datasheet gives
+       the offset's mean. The README says that four leaves are schematics
+       and that pm and noise are static analyses. kh_cell_real wraps the
+       model with real ports, its chain testbench runs in ``make test``,
+       and ``make model-params`` copies one parameter file a corner into
+       model/params.
+     - noise at tt and the tests, in CI

@@ -23,7 +23,10 @@ charge ends on C3. Half-size dummies on X, driven by phe_b, take back S3's
 charge. The static pin men turns the Miller effect off (S3 stays closed).
 
 The memory core (kh_core) is drawn in Magic and every row is judged with its
-extraction inside the whole cell.
+extraction inside the whole cell. The other four leaves (kh_src, kh_ota,
+kh_bias, kh_phase) are still xschem netlists with junction areas and
+estimated wire loads, so signoff's label "met on the schematic" is true of
+them, while its notes and each deck's cells show kh_core extracted.
 
 ## 1. Block diagram
 
@@ -58,50 +61,54 @@ inp o--------+                       +-------o inn
 ## 2. Results
 
 The table gives every row of the specification at every corner where it
-runs, from one `signoff run` of both configurations on commit 4dcf6cb.
-Every transistor-level figure is from the extracted core inside two whole
-cells (the other blocks are xschem netlists with junction areas). The
-report's netlist column reads "schematic" for every row of the kind-models
-configuration, while its notes and each deck's cells show kh_core taken from
-its extraction. The model rows come from the model bench in the same run.
-The noise figure is an estimate from .noise and kT/C, not a periodic noise
-analysis. The datasheet (doc/datasheet.rst) gives the same figures with the
-timing, the noise parts, the model's parameters and the plots.
+runs, from RESULTS_RUN. Every transistor-level figure is from the extracted
+core inside two whole cells, the other blocks being xschem netlists. The pm
+and noise figures are static analyses of one cell loaded by a replica
+(benches/static.spice): their switch gates are ideal DC levels, and a 1 TH
+inductor closes X to Y for the operating point only. Every other figure is
+taken inside two whole cells. The model rows come from the model bench in
+the same run. The noise figure is an estimate from .noise and kT/C, not a
+periodic noise analysis. The datasheet (doc/datasheet.rst) gives the same
+figures with the timing, the attenuation's parts, the noise parts, the
+model's parameters, the sine spectra and the plots.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| Signal-dependent error (nA) | 6 max | 0.38 | 0.49 | 1.03 | 0.92 | lin |
-| Injection attenuation, held current | 10 min | 459 (see 2.1) |  |  |  | atten |
-| Acquisition (ns) | 350 max | 246.7 | 278.4 | 325.4 | 223.3 | acq |
-| Acquisition, analog configuration (ns) | 350 max | 246.7 | 278.4 | 325.4 | 223.3 | acq |
-| Current gain | 0.995 to 1.005 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | lin |
-| Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | pm |
-| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.8 | pm |
-| Sampling phase margin (deg) | 45 min | 81.9 | 79.1 | 82.9 | 84.4 | pm |
-| Held-current noise, estimate (nA rms) | 5 max | 7.06 (unmet) |  |  |  | noise |
-| Supply power (uW) | 120 max | 91.2 |  |  |  | power |
-| Two-cell function from a ramp (nA) | 80 max | 11.0 | 14.1 | 21.5 | 15.2 | func |
-| Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples) |  |  |  | offset |
-| Model agreement (nA) | 2 max | 0.25 |  |  |  | model |
-| Model SFDR, stretch (dB) | 62 min | 91.88 | 92.65 | 80.55 | 79.59 | model |
+RESULTS_TABLE
 
 The project's own rows on the phase generator hold at every corner in the
-same run. kh_core passes DRC and LVS, and all four planted faults are
-caught: the layout's C2 columns on the p side's nets (LVS), the CMFB sensing
-Y (atten), the source resistors ten times short (power) and the early
-switches driven from the end of the delay chain (phase_early).
+same run, read in the two-cell rig with the extracted core. kh_core passes
+DRC and LVS, and all four planted faults are caught: the layout's C2 columns
+on the p side's nets (LVS), the CMFB sensing Y (atten), the source resistors
+ten times short (power) and the early switches driven from the end of the
+delay chain (phase_early).
 
 Noise stays open after three recorded attempts (8.45, 7.43 and 7.06 nA),
-with the analysis in the design notes, section 6. The crossed corners and
-five mismatch samples are recorded in the design notes, section 7.
+and with C1 and Co1 measured in the bench's own run it reads NOISE_FIGURE nA.
+The lock marks it out of reach, and the design notes (section 6) give the
+analysis. The crossed corners and five mismatch samples are recorded in
+the design notes, section 7, on the netlists of their time.
 
 ### 2.1 Injection attenuation
 
-With Miller off the held-current error at full scale is 11.5 nA at tt. With
-Miller on it reads 0.025 nA, which is below what the transient resolves:
-hand runs at other tolerances and integration methods give 0.007 to
-0.050 nA (design notes, section 5.8). The ratio is therefore at least 230,
-and the printed figure is not a precise number.
+The Miller-on error is a fraction of a microvolt, so the atten bench runs
+the Miller-on hold at reltol 1e-4, vntol 1e-9, abstol 1e-15 and chgtol
+1e-18 with a 1 ns step cap, from the start of the sampling phase of +4 uA to
+the end of the hold of -4 uA. `make atten-pair` runs it beside a copy with
+reltol and vntol ten times tighter: on commit 9542eea every part of E_on
+agrees within 0.4 % and ratio_held reads 73.080 and 73.081. The row counts
+E_on as the sum of its parts' magnitudes (S3's and S1's common-mode steps
+through gm_p - gm_n, and the differential step), so parts that cancel at
+one corner cannot inflate it. The signed sum gives a ratio of about 154.
+
+### 2.2 Model
+
+The model tracks the input on each side with a time constant that follows
+the side's current, adds the injection of equation (7) with the amplifier's
+measured input shift in hold, and the common-mode term. At tt its
+deviations agree with the transistors' within MODEL_AGREE nA, where an ideal
+straight line scores IDEAL_LINE nA, and its gain is GAIN_DIFF above the
+transistors', most of which is the 50 MOhm of the testbench's input source
+that the model does not have. The sine spectra of the model and the
+transistors at 484.375 kHz are compared in the datasheet, section 7.
 
 ## 3. Use
 
@@ -115,21 +122,25 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, as CI does (`bash .ci/run`).
-`make model` builds the Verilator model into build/model, `make layout`
-draws the core into build/layout, and `make layout-png` redraws its picture
-in doc/ (it needs Debian's xvfb and netpbm). After a sign-off, `make sine`
-runs the transistor-level sine for the datasheet, and `make plots` and
-`make datasheet` redraw the datasheet's plots (Debian's gnuplot-nox) and
-tables from the run. `make crossings` and `make mismatch` run the longer
-sweeps outside CI, whose figures the design notes record.
+`make model` builds the Verilator model, its sweep and sine testbench and
+the two-cell chain of the module with real ports into build/model, `make
+layout` draws the core into build/layout, and `make layout-png` redraws its
+picture in doc/ (it needs Debian's xvfb and netpbm). After a sign-off,
+`make sine` runs the 64-point transistor sine at tt and ss_hot, `make
+model-params` copies the model's parameter file of each corner into
+model/params, and `make plots` and `make datasheet` redraw the datasheet's
+plots (Debian's gnuplot-nox) and tables from the run. `make atten-pair`,
+`make crossings` and `make mismatch` run the longer checks outside CI,
+whose figures the design notes record.
 
-The `signoff run` of both configurations behind the table, planted faults
-included, took 11.5 minutes of wall time on this machine's 8 cores and 64.3
-minutes of CPU time, within the 70 core-minutes that the plan allows. The
-whole of `bash .ci/run` on commit 20c448a, in a fresh clone with an empty
-HOME, took 12.0 minutes of wall time and 65.3 minutes of CPU time. lin,
-func and acq run at ngspice's default reltol with a step cap, and the offset
-and atten testbenches ramp the supply in 0.5 us (design notes, section 5.5).
+The whole of `bash .ci/run` on CI_COMMIT, in a fresh clone with an empty
+HOME, planted faults included, took CI_WALL minutes of wall time on this
+machine's 8 cores and CI_CPU minutes of CPU time, within the 130
+core-minutes and 30 minutes of wall time that the plan allows. lin, func and
+acq run at ngspice's default reltol with a step cap, the offset and atten
+testbenches ramp the supply in 0.5 us (design notes, section 5.5), and atten
+and the model's injection run the Miller-on hold at the tight setting of
+section 2.1.
 
 The project needs `signoff`, the sign-off command on this machine (see
 `signoff help`), with ngspice 45, xschem, Magic, Netgen, KLayout, Verilator 5
@@ -148,7 +159,7 @@ The files are laid out as follows.
 | spice/ | kh_cell.spice, the whole cell |
 | layout/ | kh_core.tcl, the Magic script of the core, and its picture script |
 | benches/ | ngspice testbenches, the two-cell rig, the replica load and the model's block runs |
-| model/ | the real-number SystemVerilog model and its Verilator testbench |
+| model/ | the real-number SystemVerilog model, its module with real ports (kh_cell_real), their Verilator testbenches, and params/ with one parameter file a corner |
 | tcl/ | measurements (best fit, crossings, power-up, loop gain, noise sum, spectrum, sine fit), the model bench, the post scripts and the datasheet's plot and table scripts |
 | tests/ | tcltest suites, their inputs in tests/cases/, the planted-fault patches in tests/faults/ |
 | signoff/ | both configurations, the locked limits, the pending list, and extra/ for the crossings, mismatch and sine runs |
