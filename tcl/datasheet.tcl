@@ -145,6 +145,15 @@ proc writeTable {path title introduction header rows} {
     close $channel
 }
 
+# Rows of label and rounded figure from one bench folder, for name label pairs.
+proc listed {folder pairs} {
+    set rows {}
+    foreach {name label} $pairs {
+        lappend rows [list $label [rounded [figure $folder $name]]]
+    }
+    return $rows
+}
+
 # ------------------------------------------------------------------------------
 # Electrical characteristics
 # ------------------------------------------------------------------------------
@@ -248,9 +257,7 @@ writeTable [file join $root doc characteristics.rst] "" \
 # Injection attenuation at tt
 # ------------------------------------------------------------------------------
 
-set folder [file join $run spec atten tt]
-set atten {}
-foreach {name label} {
+set atten [listed [file join $run spec atten tt] {
     ei_off_na      "Held-current error with Miller off, E_off (nA)"
     ei_on_s3_na    "Miller on, S3's common-mode step through gm_p - gm_n (nA)"
     ei_on_s1_na    "Miller on, S1's common-mode step through gm_p - gm_n (nA)"
@@ -262,9 +269,7 @@ foreach {name label} {
     e_off_uv       "Differential gate error with Miller off (uV)"
     e_on_uv        "Differential gate error with Miller on (uV)"
     ratio          "Gate-voltage ratio"
-} {
-    lappend atten [list $label [rounded [figure $folder $name]]]
-}
+}]
 writeTable [file join $root doc attenuation.rst] "" \
     "The attenuation at tt splits as follows, from run folder [file tail $run] (atten testbench, extracted core, Miller-on hold at the tight setting)." \
     {Figure Value} $atten
@@ -364,17 +369,14 @@ writeTable [file join $root doc model_parameters.rst] "" \
 # ------------------------------------------------------------------------------
 
 set folder [file join $run spec noise tt]
-set noise {}
-foreach {name label} {
+set noise [listed $folder {
     frozen_na "Frozen (sampling network, held by the next cell)"
     hold_na   "Hold (amplifier loop on the gates)"
     direct_na "Direct (output noise through the next cell's sampling pole)"
     in_rms_na "Total (root sum of squares)"
-} {
-    lappend noise [list $label [rounded [figure $folder $name]]]
-}
+}]
 writeTable [file join $root doc noise_parts.rst] "" \
-    "The estimate at tt splits into three parts, from run folder [file tail $run] (noise testbench, extracted core, gm_eff [rounded [figure $folder gm_eff_us]] uS)." \
+    "The estimate at tt splits into three parts, from run folder [file tail $run] (noise testbench, extracted core, gm_eff [rounded [figure $folder gm_eff_us]] uS, C1 [rounded [figure $folder c1_ff]] fF and Co1 [rounded [figure $folder co1_ff]] fF measured in the same run)." \
     {Part {nA rms}} $noise
 
 puts "wrote doc/characteristics.rst, attenuation.rst, timing.rst, sine.rst, model_parameters.rst and noise_parts.rst"
