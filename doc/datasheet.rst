@@ -13,7 +13,7 @@ kernelhold is a fully differential switched-current track-and-hold for the
 stages of a current-mode pipelined ADC. It samples a differential current of
 +-4 uA on a bias of 10 uA per side at 1 MS/s and delivers it, held, into the
 next identical cell. The cell runs from 1.62 to 1.98 V over -40 to 125 C on
-SKY130 and takes POWER_UW uW at 1.8 V and 27 C.
+SKY130 and takes 91.2 uW at 1.8 V and 27 C.
 
 Each side has a cascoded nfet_01v8_lvt memory transistor over a res_high_po
 source resistor, fed by a cascoded pfet_01v8 source of 10 uA. While the cell
@@ -137,7 +137,7 @@ C).
 
 Every transistor-level figure is taken with the extracted kh_core inside
 two whole cells, the other blocks being xschem netlists with junction areas.
-The run is the whole of ``bash .ci/run`` on commit CI_COMMIT, planted faults
+The run is the whole of ``bash .ci/run`` on commit e3ac9cc, planted faults
 included. Four of the five leaves are schematics, so the signoff report
 labels the rows of the kernelhold configuration "met on the schematic",
 while its notes and each deck's cells show kh_core taken from its
@@ -168,7 +168,7 @@ curve is the corner's deviation from its own best-fit line.
 .. image:: held_error.png
 
 Acquisition is measured as in operation: the cell held -4 uA and samples
-+4 uA, timed from the instant S1 closes, which is 20 to 30 ns after the
++4 uA, timed from the instant S1 closes, which is 17 to 29 ns after the
 clock edge. It is plotted below at every corner, as the distance of the
 memory current from its value at the end of a 2 us sampling phase.
 
@@ -276,9 +276,9 @@ The model then runs 1025 levels from -4 to +4 uA and a 4096-point coherent
 full-scale sine of 489.99 kHz at 1 MS/s. At tt the bench also runs its own
 17-level transistor sweep, as the lin testbench does, and compares the two
 sets of deviations from their best-fit lines point by point (model
-agreement in section 4). At tt the model agrees within MODEL_AGREE nA,
-where an ideal straight line scores IDEAL_LINE nA, so the model carries part
-of the transistors' bow but not all of it. Its gain is GAIN_DIFF above the
+agreement in section 4). At tt the model agrees within 0.20 nA,
+where an ideal straight line scores 0.33 nA, so the model carries part
+of the transistors' bow but not all of it. Its gain is 0.00073 above the
 transistors', most of which is the 50 MOhm of the testbench's input source,
 0.064 % of the input at 31 uS, which the model does not have.
 
@@ -287,7 +287,18 @@ frequency and length.
 
 .. include:: sine.rst
 
-SINE_SENTENCE
+The transistor sine is ``make sine`` on commit 6949c41, whose circuits are
+those of the run of section 4. Its largest spur is the third harmonic at
+both corners, and its H2 lies below what the transient resolves (about
+-110 dBc). The model's largest spur lands within 1.2 dB of the transistors'
+at ss_hot and 3.3 dB above it at tt, which misses the 3 dB that the model
+aims at. The model takes its time constant from a -4 to +4 uA step, whose
+tail a slow pole of the sampling network sets, while a sine's lag through
+the transistors is about 24 % shorter (28.9 against 37.8 ns at tt), so the
+model's signal-dependent lag and its third harmonic come out larger
+(design notes, section 9.10). A time constant fitted to the sine's lag
+would bring the two together, at the cost of the step's settling that the
+model now takes from the step.
 
 The model's 4096-point sine spectrum at tt is plotted below.
 
@@ -305,7 +316,7 @@ mirrored about a vertical axis with the clocks entering on it. It is
 DRC-clean and matches its schematic in the run of section 4. Read from the
 extraction, the X-to-Y capacitance is 1.02 fF on the p side and 1.04 fF on
 the n side (design notes, section 8), against C1/200 (3.2 fF). The model's
-AC fit gives CO2_FF fF for the half circuit at tt. X is a virtual ground in
+AC fit gives 1.013 fF for the half circuit at tt. X is a virtual ground in
 hold, where a charge counts about a hundred times more than on a gate, so
 the outputs, whose voltage steps with the signal in hold, are flanked by
 vss strips on metal4. They leave 1.7 aF from each output to its X, and
@@ -320,9 +331,15 @@ The held-current noise estimate misses its limit of 5 nA rms at tt
 (section 6). Three recorded attempts took it from 8.45 nA to 7.43 nA (source
 and memory resistors of 22 and 24 kOhm) and to 7.06 nA (1 pF on each
 amplifier output), and with C1 and Co1 measured in its own run the bench
-reads NOISE_FIGURE nA. The lock marks the row out of reach. The source and memory resistors give about 60 % of the
-direct part through the next cell's sampling bandwidth, and acquisition at
-ss_hot bounds that bandwidth, so this topology floors near 7 nA. A lower
-figure needs a narrower sampling bandwidth late in the sampling phase or a
-time constant that tracks the MIM capacitors across corners (design notes,
-section 6). The row stays on the pending list with its best figure.
+reads 7.15 nA. The source and memory resistors give about 60 % of the direct
+part through the next cell's sampling bandwidth, and acquisition at ss_hot
+bounds that bandwidth, so this topology floors near 7 nA. A lower figure
+needs a narrower sampling bandwidth late in the sampling phase or a time
+constant that tracks the MIM capacitors across corners (design notes,
+section 6). The lock marks the row out of reach, and it stays on the
+pending list with its best figure.
+
+The project's stretch row for a 10-bit pipeline stage, a gain of 0.9987 or
+more, is not met at any corner (0.9971 at ss_hot to 0.9983 at tt), and it
+gates nothing. The model's largest spur at tt lies 3.3 dB above the
+transistors', outside the 3 dB that the model aims at (section 7).

@@ -7,7 +7,8 @@ if {$run eq "" || $target eq ""} {
     error "usage: tclsh tcl/modelparams.tcl RUN_FOLDER TARGET_FOLDER"
 }
 set corners {tt ss_cold ss_hot ff_hot}
-set commit [string trim [exec git rev-parse --short HEAD]]
+# The commit of the clone that the run was made in
+set commit [string trim [exec git -C $run rev-parse --short HEAD]]
 
 # Every corner is checked before any file is written.
 set texts [dict create]
@@ -28,8 +29,8 @@ foreach corner $corners {
     if {![regexp -line "^corner\\s+$corner\$" [join $lines "\n"]]} {
         error "modelparams: $path is not of corner $corner"
     }
-    set note "# Written by tcl/model.tcl in the sign-off run [file normalize $run], copied\
-        by make model-params at commit $commit. Do not edit."
+    set note "# Written by tcl/model.tcl in the sign-off run of commit $commit and copied\
+        by make model-params. Do not edit."
     dict set texts $corner [join [linsert $lines 1 $note] "\n"]
 }
 

@@ -266,6 +266,26 @@ test model-chain-lossy {a cell out of budget fails the chain} -body {
         [regexp -line {^kh_chain_tb: pass$} $log] [regexp -inline {\d+ misses} $log]
 } -result {{exit 1} 1 1 0 {{56 misses}}}
 
+# The files copied out of the sign-off run by make model-params
+test model-committed-params {each corner's committed parameter file runs the model} -body {
+    set result {}
+    foreach corner {tt ss_cold ss_hot ff_hot} {
+        set params [file join $root model params $corner.params]
+        if {![file readable $params]} {
+            error "$params is missing (make model-params)"
+        }
+        file mkdir $modelRuns
+        set out [file join $modelRuns committed_$corner.dat]
+        file delete $out
+        exec [modelBinary] +params=$params +men=1 +mode=sweep +out=$out 2>@1
+        set rows [table::read $out model_sweep $modelColumns]
+        lassign [bestfit::line [table::column $rows $modelColumns in_na] \
+            [table::column $rows $modelColumns out_na]] slope
+        lappend result $corner [llength $rows] [expr {$slope > 0.995 && $slope < 1.005}]
+    }
+    set result
+} -result {tt 1025 1 ss_cold 1025 1 ss_hot 1025 1 ff_hot 1025 1}
+
 # ------------------------------------------------------------------------------
 # Broken parameters
 # ------------------------------------------------------------------------------

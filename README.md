@@ -61,7 +61,7 @@ inp o--------+                       +-------o inn
 ## 2. Results
 
 The table gives every row of the specification at every corner where it
-runs, from RESULTS_RUN. Every transistor-level figure is from the extracted
+runs, from the whole of `bash .ci/run` on commit e3ac9cc in a fresh clone. Every transistor-level figure is from the extracted
 core inside two whole cells, the other blocks being xschem netlists. The pm
 and noise figures are static analyses of one cell loaded by a replica
 (benches/static.spice): their switch gates are ideal DC levels, and a 1 TH
@@ -72,7 +72,24 @@ periodic noise analysis. The datasheet (doc/datasheet.rst) gives the same
 figures with the timing, the attenuation's parts, the noise parts, the
 model's parameters, the sine spectra and the plots.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| Signal-dependent error (nA) | 6 max | 0.33 | 0.44 | 0.96 | 0.87 | lin | extracted core |
+| Injection attenuation, held current | 10 min | 73.1 (see 2.1) |  |  |  | atten | extracted core |
+| Acquisition in operation, from S1 closing (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | acq | extracted core |
+| The same, kh_core configuration (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | acq | extracted core |
+| Acquisition from the clock edge (ns) | printed | 258.5 | 293.9 | 347.4 | 235.3 | acq | extracted core |
+| Current gain | 0.995 to 1.005 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | lin | extracted core |
+| Gain for a 10-bit stage, stretch of the project | 0.9987 to 1.0013 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | lin | extracted core |
+| Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | pm | extracted core, static |
+| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.9 | pm | extracted core, static |
+| Sampling phase margin (deg) | 45 min | 82.0 | 79.1 | 82.9 | 84.4 | pm | extracted core, static |
+| Held-current noise, estimate (nA rms) | 5 max | 7.15 (unmet, out of reach) |  |  |  | noise | extracted core, static |
+| Supply power (uW) | 120 max | 91.2 |  |  |  | power | extracted core |
+| Two-cell function from a ramp (nA) | 80 max | 11.2 | 14.2 | 21.7 | 15.3 | func | extracted core |
+| Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples, mean -0.02) |  |  |  | offset | extracted core |
+| Model agreement (nA) | 2 max | 0.20 (ideal line 0.33) |  |  |  | model | model and extracted core |
+| Model SFDR, stretch (dB) | 62 min | 73.44 | 74.36 | 67.96 | 68.98 | model | model |
 
 The project's own rows on the phase generator hold at every corner in the
 same run, read in the two-cell rig with the extracted core. kh_core passes
@@ -82,7 +99,7 @@ ten times short (power) and the early switches driven from the end of the
 delay chain (phase_early).
 
 Noise stays open after three recorded attempts (8.45, 7.43 and 7.06 nA),
-and with C1 and Co1 measured in the bench's own run it reads NOISE_FIGURE nA.
+and with C1 and Co1 measured in the bench's own run it reads 7.15 nA.
 The lock marks it out of reach, and the design notes (section 6) give the
 analysis. The crossed corners and five mismatch samples are recorded in
 the design notes, section 7, on the netlists of their time.
@@ -104,8 +121,8 @@ one corner cannot inflate it. The signed sum gives a ratio of about 154.
 The model tracks the input on each side with a time constant that follows
 the side's current, adds the injection of equation (7) with the amplifier's
 measured input shift in hold, and the common-mode term. At tt its
-deviations agree with the transistors' within MODEL_AGREE nA, where an ideal
-straight line scores IDEAL_LINE nA, and its gain is GAIN_DIFF above the
+deviations agree with the transistors' within 0.20 nA, where an ideal
+straight line scores 0.33 nA, and its gain is 0.00073 above the
 transistors', most of which is the 50 MOhm of the testbench's input source
 that the model does not have. The sine spectra of the model and the
 transistors at 484.375 kHz are compared in the datasheet, section 7.
@@ -133,10 +150,12 @@ plots (Debian's gnuplot-nox) and tables from the run. `make atten-pair`,
 `make crossings` and `make mismatch` run the longer checks outside CI,
 whose figures the design notes record.
 
-The whole of `bash .ci/run` on CI_COMMIT, in a fresh clone with an empty
-HOME, planted faults included, took CI_WALL minutes of wall time on this
-machine's 8 cores and CI_CPU minutes of CPU time, within the 130
-core-minutes and 30 minutes of wall time that the plan allows. lin, func and
+The whole of `bash .ci/run` on commit e3ac9cc, in a fresh clone with an
+empty HOME, planted faults included, took 30.9 minutes of wall time on this
+machine's 8 cores and 135 minutes of CPU time. That is over the 130
+core-minutes and 30 minutes of wall time that the plan sets for the drawn
+cell. The model bench takes 46 of them, 42 in its injection runs in the rig
+at four corners, and atten with its planted fault 20. lin, func and
 acq run at ngspice's default reltol with a step cap, the offset and atten
 testbenches ramp the supply in 0.5 us (design notes, section 5.5), and atten
 and the model's injection run the Miller-on hold at the tight setting of
