@@ -375,8 +375,9 @@ default reltol moves lin's gain by 6e-6 at tt and 4e-5 at ss_cold and its
 sig_err by 0.05 nA at most against a tenfold tighter reltol, so lin, func
 and acq now run at the default with a 20 ns step cap (acq keeps 5 ns,
 because 20 ns shortened t_acq by 28 ns). lin at tt went from 70283 to 38264
-Newton iterations. atten keeps reltol 3e-4, since any change of step or
-tolerance moved its unresolved ratio_held by 30 to 40 % (section 5.8). The
+Newton iterations. atten kept reltol 3e-4 at the time, since any change of step or
+tolerance moved its then unresolved ratio_held by 30 to 40 %. It now runs
+its Miller-on hold at a tight setting (section 5.8). The
 offset and atten testbenches ramp the supply in 0.5 us and read one period
 earlier. Two 12 us offset runs with that ramp (seeds 1 and 2) read
 within 0.01 and 0.06 nA of their settled values in period 5, and 0.5 and
