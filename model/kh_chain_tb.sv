@@ -10,7 +10,11 @@ module kh_chain_tb #(
 
   import kh_model::*;
 
+  // Delays taken from the parameter file may be zero, as in kh_cell_real.
+  // verilator lint_off ZERODLY
+
   localparam real    PERIOD_NS  = 1000.0;
+  localparam real    STEP_NS    = 1.0;
   localparam real    FULL_SCALE = 4.0e-6;
   localparam int     LEVELS     = 4;
   localparam int     POINTS     = 64;
@@ -37,20 +41,28 @@ module kh_chain_tb #(
   real    pattern[LEVELS];
   real    a_held;
   real    a_level;
-  real    window_start;
+  real    b_level;
+  real    b_reached;
   real    expected;
   real    worst_match;
   real    worst_chain;
   real    worst_level;
+  int     a_holds;
+  int     compared;
   int     checked;
   int     misses;
+  bit     a_tracking;
   bit     a_ready;
   bit     b_sampling;
+  bit     b_holding;
+  bit     b_read;
 
   assign clk_b = ~clk;
 
-  kh_cell_real #(.PARAMS(PARAMS)) cell_a (.clk(clk),   .men(men), .i_in(source), .i_out(a_out));
-  kh_cell_real #(.PARAMS(PARAMS)) cell_b (.clk(clk_b), .men(men), .i_in(a_out),  .i_out(b_out));
+  kh_cell_real #(.PARAMS(PARAMS), .STEP_NS(STEP_NS))
+    cell_a (.clk(clk),   .men(men), .i_in(source), .i_out(a_out));
+  kh_cell_real #(.PARAMS(PARAMS), .STEP_NS(STEP_NS))
+    cell_b (.clk(clk_b), .men(men), .i_in(a_out),  .i_out(b_out));
 
   function automatic real larger(real a, real b);
     return a > b ? a : b;
@@ -61,7 +73,7 @@ module kh_chain_tb #(
   endfunction
 
   function automatic void miss(string text);
-    $display("kh_chain_tb: miss at %.0f ns: %s", $realtime, text);
+    $display("kh_chain_tb: miss at %.1f ns: %s", $realtime, text);
     misses++;
   endfunction
 
@@ -79,7 +91,8 @@ module kh_chain_tb #(
 
   // Two idle periods, the four levels of the power-up pattern, then a
   // full-scale sine of 31 cycles in 64 periods. Levels change while A holds,
-  // and the sine moves every nanosecond.
+  // and the sine moves every nanosecond. One more period lets B hold the
+  // last sample of A, and the run ends once B has delivered it.
   initial begin
     clk         = 1'b0;
     men         = 1'b1;
@@ -87,22 +100,38 @@ module kh_chain_tb #(
     pattern     = '{4.0e-6, -4.0e-6, 0.0, 2.5e-6};
     a_held      = 0.0;
     a_level     = 0.0;
+    b_level     = 0.0;
+    b_reached   = 0.0;
     worst_match = 0.0;
     worst_chain = 0.0;
     worst_level = 0.0;
+    a_holds     = 0;
+    compared    = 0;
     checked     = 0;
     misses      = 0;
+    a_tracking  = 0;
     a_ready     = 0;
     b_sampling  = 0;
+    b_holding   = 0;
+    b_read      = 0;
     if (PARAMS == "") $fatal(1, "kh_chain_tb: parameter PARAMS names no file");
     reference = new(PARAMS, men);
+    reference.step_ns = STEP_NS;
 
-    for (int n = 0; n < PERIODS; n++) begin
+    // The outputs are checked a quarter period after each rising edge, so S1
+    // must have closed by then, and each cell's reading instant must fall
+    // inside its own hold.
+    if (reference.s1_close_ns >= PERIOD_NS / 4.0)
+      $fatal(1, "kh_chain_tb: s1_close_ns %g is past the quarter period", reference.s1_close_ns);
+    if (reference.s3_open_ns + reference.hold_ns + STEP_NS / 2.0
+        >= PERIOD_NS / 2.0 + reference.s1_close_ns)
+      $fatal(1, "kh_chain_tb: hold_ns %g runs past the next S1 closing", reference.hold_ns);
+
+    for (int n = 0; n <= PERIODS; n++) begin
       #(PERIOD_NS / 2.0) clk = 1'b1;
       #(PERIOD_NS / 2.0) clk = 1'b0;
     end
-    #(PERIOD_NS / 2.0) clk = 1'b1;
-    #2;
+    #(reference.s1_close_ns + STEP_NS);
     report();
   end
 
@@ -119,59 +148,97 @@ module kh_chain_tb #(
   end
 
   // --------------------------------------------------------------------------
-  // Checks
+  // Cell A
   // --------------------------------------------------------------------------
 
-  // A delivers only while clk is low, B only while it is high.
   initial forever begin
     @(posedge clk);
-    a_level = source;
-    #(PERIOD_NS / 4.0);
+    #(reference.s1_close_ns);
+    a_level    = source;
+    a_tracking = 1;
+    #(PERIOD_NS / 4.0 - reference.s1_close_ns);
     if (a_out != 0.0) miss($sformatf("A drives %g A while it samples", a_out));
   end
 
+  // A's output at the reading instant, and its error on the levels
+  initial forever begin
+    @(negedge clk);
+    #(reference.s3_open_ns);
+    if (a_tracking) begin
+      a_tracking = 0;
+      #(reference.hold_ns + STEP_NS / 2.0);
+      a_held  = a_out;
+      a_ready = 1;
+      if (a_holds >= 2 && a_holds < 2 + LEVELS) begin
+        worst_level = larger(worst_level, absolute(a_held - a_level) * 1.0e9);
+        if (absolute(a_held - a_level) * 1.0e9 > GAIN_ERROR * absolute(a_level) * 1.0e9 + BUDGET_NA)
+          miss($sformatf("A holds %.4f nA for %.4f nA", a_held * 1.0e9, a_level * 1.0e9));
+      end
+      a_holds++;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Cell B against the class
+  // --------------------------------------------------------------------------
+
+  // The class takes B's input as B does, on the same edges, so it follows
+  // every window of B, those before A's first sample included.
   initial forever begin
     @(posedge clk_b);
-    window_start = $realtime;
-    b_sampling   = 1;
-    #(PERIOD_NS / 4.0);
+    #(reference.s1_close_ns);
+    b_holding  = 0;
+    b_sampling = 1;
+    b_reached  = $realtime;
+    b_level    = a_out * 1.0e9;
+    reference.track(b_level, 0.0);
+    #(PERIOD_NS / 4.0 - reference.s1_close_ns);
     if (b_out != 0.0) miss($sformatf("B drives %g A while it samples", b_out));
   end
 
-  // A's held sample, and its error on the levels
   initial forever begin
-    @(negedge clk);
-    #1;
-    a_held  = a_out;
-    a_ready = 1;
-    if ($realtime > 2.5 * PERIOD_NS && $realtime < (2 + LEVELS) * PERIOD_NS + PERIOD_NS / 2.0) begin
-      worst_level = larger(worst_level, absolute(a_held - a_level) * 1.0e9);
-      if (absolute(a_held - a_level) * 1.0e9 > GAIN_ERROR * absolute(a_level) * 1.0e9 + BUDGET_NA)
-        miss($sformatf("A holds %.4f nA for %.4f nA", a_held * 1.0e9, a_level * 1.0e9));
+    @(a_out);
+    if (b_sampling) begin
+      reference.track(b_level, $realtime - b_reached);
+      b_reached = $realtime;
+      b_level   = a_out * 1.0e9;
+      reference.track(b_level, 0.0);
     end
   end
 
-  // B against the class over B's window, and against A. The class follows
-  // every window of B, those before A's first sample included.
+  // B's output is compared with the class half a step after each of its
+  // updates, and with A at the reading instant.
   initial forever begin
     @(negedge clk_b);
-    #1;
+    #(reference.s3_open_ns);
     if (b_sampling) begin
-      reference.track(a_held * 1.0e9, 0.0);
-      reference.track(a_held * 1.0e9, $realtime - 1.0 - window_start);
-      expected    = reference.hold();
-      b_sampling  = 0;
-      worst_match = larger(worst_match, absolute(b_out * 1.0e9 - expected));
-      if (absolute(b_out * 1.0e9 - expected) > MATCH_NA)
-        miss($sformatf("B holds %.9f nA, the class %.9f nA", b_out * 1.0e9, expected));
-      if (a_ready) begin
-        worst_chain = larger(worst_chain, absolute(b_out - a_held) * 1.0e9);
-        if (absolute(b_out - a_held) * 1.0e9 > GAIN_ERROR * absolute(a_held) * 1.0e9 + BUDGET_NA)
-          miss($sformatf("B holds %.4f nA for A's %.4f nA", b_out * 1.0e9, a_held * 1.0e9));
-        checked++;
+      reference.track(b_level, $realtime - b_reached);
+      void'(reference.hold());
+      b_sampling = 0;
+      b_holding  = 1;
+      b_read     = 0;
+      #(STEP_NS / 2.0);
+      for (int k = 0; b_holding; k++) begin
+        expected    = reference.held_at(k * STEP_NS);
+        worst_match = larger(worst_match, absolute(b_out * 1.0e9 - expected));
+        compared++;
+        if (absolute(b_out * 1.0e9 - expected) > MATCH_NA)
+          miss($sformatf("B holds %.9f nA, the class %.9f nA", b_out * 1.0e9, expected));
+        if (!b_read && (k + 1) * STEP_NS > reference.hold_ns) begin
+          b_read = 1;
+          if (a_ready) chain();
+        end
+        #(STEP_NS);
       end
     end
   end
+
+  function automatic void chain();
+    worst_chain = larger(worst_chain, absolute(b_out - a_held) * 1.0e9);
+    if (absolute(b_out - a_held) * 1.0e9 > GAIN_ERROR * absolute(a_held) * 1.0e9 + BUDGET_NA)
+      miss($sformatf("B holds %.4f nA for A's %.4f nA", b_out * 1.0e9, a_held * 1.0e9));
+    checked++;
+  endfunction
 
   // --------------------------------------------------------------------------
   // Result
@@ -181,11 +248,14 @@ module kh_chain_tb #(
     $display("kh_chain_tb: %s", reference.summary());
     $display("kh_chain_tb: %0d samples of B, worst %.3g nA from the class, %.4f nA from A",
              checked, worst_match, worst_chain);
+    $display("kh_chain_tb: %0d held outputs of B compared with the class", compared);
     $display("kh_chain_tb: worst error of A on the levels %.4f nA", worst_level);
     if (checked != PERIODS) miss($sformatf("%0d samples of B checked, not %0d", checked, PERIODS));
     if (misses > 0) $fatal(1, "kh_chain_tb: %0d misses", misses);
     $display("kh_chain_tb: pass");
     $finish;
   endtask
+
+  // verilator lint_on ZERODLY
 
 endmodule

@@ -103,7 +103,9 @@ package kh_model;
     // Corner parameters
     string         corner;
     real           c_g_ff;
-    real           sample_ns;
+    real           s1_close_ns;
+    real           s3_open_ns;
+    real           hold_ns;
     real           a_dm;
     real           c1_ff;
     real           c3_ff;
@@ -115,30 +117,37 @@ package kh_model;
     coefficients_t dq_fc;
     coefficients_t dvcm_on_uv;
     coefficients_t dvcm_off_uv;
-    coefficients_t dvx_on_uv;
+    coefficients_t dvdm_on_uv;
+    coefficients_t drift_on_na_us;
+    coefficients_t drift_off_na_us;
     coefficients_t gain;
 
     // Static pin and state
     string         parameter_file;
     bit            men;
+    real           sample_ns;
+    real           c_off_ff;
     real           c_m_ff;
-    real           k_x_ff;
     real           step_ns;
     real           side_p;
     real           side_n;
     real           last_in;
     bit            fresh;
+    real           held_na;
+    real           drift_na_us;
 
     function new(string path, bit enable);
       parameter_file = path;
       load(path);
       miller(enable);
 
-      step_ns = 1.0;
-      side_p  = 0.0;
-      side_n  = 0.0;
-      last_in = 0.0;
-      fresh   = 1;
+      step_ns     = 1.0;
+      side_p      = 0.0;
+      side_n      = 0.0;
+      last_in     = 0.0;
+      fresh       = 1;
+      held_na     = 0.0;
+      drift_na_us = 0.0;
     endfunction
 
     function void miller(bit enable);
@@ -152,23 +161,22 @@ package kh_model;
       // a_dm, the differential output over the differential input, is the gain
       // from a gate's X to its own Y, which the equation writes as A_d / 2. The
       // cell's gate capacitance in hold at 1 kHz agrees with that reading.
-      c_m_ff = cg_ff + c1_ff + c3_ff;
+      // C_M goes to the summary only. The Miller-on step is measured in the rig
+      // instead (dvdm_on_uv), because S3 restores in hold the charge that it
+      // froze on X.
+      c_off_ff = cg_ff + c1_ff + c3_ff;
+      c_m_ff   = c_off_ff;
       if (men)
         c_m_ff += (a_dm * c3_ff - c1_ff)
                 / (co1_ff + c1_ff + (1.0 + a_dm) * co2_ff) * c1_ff;
-
-      // The same charge balance with the amplifier's input shifted by dv_x in
-      // hold (Y = -a_dm (X - dv_x)) moves the gate by k_x dv_x / C_M.
-      k_x_ff = a_dm * (c3_ff - (a_dm * c3_ff - c1_ff) * co2_ff
-                             / (co1_ff + c1_ff + (1.0 + a_dm) * co2_ff));
-      if (!(c_m_ff > 0.0 && c_m_ff < 1.0e300))
-        $fatal(1, "%s: hold capacitance %g fF with men %0d is not positive",
-               parameter_file, c_m_ff, men);
+      if (!(c_off_ff > 0.0 && c_off_ff < 1.0e300))
+        $fatal(1, "%s: hold capacitance %g fF with Miller off is not positive",
+               parameter_file, c_off_ff);
     endfunction
 
     function string summary();
-      return $sformatf("corner %s, men %0d, C_M %.3f fF, K_X %.3f fF, tau_p %.3f ns, tau_n %.3f ns at zero",
-                       corner, men, c_m_ff, k_x_ff, tau(1, 0.0), tau(0, 0.0));
+      return $sformatf("corner %s, men %0d, C_M %.3f fF, tau_p %.3f ns, tau_n %.3f ns at zero",
+                       corner, men, c_m_ff, tau(1, 0.0), tau(0, 0.0));
     endfunction
 
     // --------------------------------------------------------------------------
@@ -241,8 +249,37 @@ package kh_model;
     // Hold
     // --------------------------------------------------------------------------
 
-    // Opens the sampling switch and returns the held output in nA. The held
-    // side currents, injection included, are where the next window starts.
+    // Differential gate step in V and common-mode step in uV at the held
+    // level x (uA), for the present men. With Miller off the differential
+    // step is equation (4) of the same article.
+    function void steps(real x, output real dv_dm, output real dv_cm);
+      if (men) begin
+        dv_dm = poly(dvdm_on_uv, x) * 1.0e-6;
+        dv_cm = poly(dvcm_on_uv, x);
+      end else begin
+        dv_dm = poly(dq_fc, x) / (2.0 * c_off_ff);
+        dv_cm = poly(dvcm_off_uv, x);
+      end
+    endfunction
+
+    // Injection's share of the held differential current at level x, before
+    // the gain, split into its common-mode and differential parts (nA).
+    function void injection(real x, output real cm_na, output real dm_na);
+      real gm_p;
+      real gm_n;
+      real dv_dm;
+      real dv_cm;
+
+      gm_p = poly(gm_p_us, x);
+      gm_n = poly(gm_n_us, x);
+      steps(x, dv_dm, dv_cm);
+      cm_na = (gm_p - gm_n) * dv_cm / 1000.0;
+      dm_na = (gm_p + gm_n) * dv_dm * 500.0;
+    endfunction
+
+    // Opens the sampling switch and returns the held output in nA at the
+    // rig's reading instant, hold_ns after S3 opens. The held side currents,
+    // injection included, are where the next window starts.
     function real hold();
       real x;
       real gm_p;
@@ -258,20 +295,25 @@ package kh_model;
       gm_p = poly(gm_p_us, x);
       gm_n = poly(gm_n_us, x);
 
-      // Differential injection, equation (4) of the same article, and the
-      // common-mode step, each side through its own gm. Half the differential
-      // step in V gives uA against gm in uS, and the common-mode step in uV
-      // gives pA.
-      dv_dm = poly(dq_fc, x) / (2.0 * c_m_ff);
-      if (men) dv_dm += k_x_ff * poly(dvx_on_uv, x) * 1.0e-6 / c_m_ff;
-      dv_cm = men ? poly(dvcm_on_uv, x) : poly(dvcm_off_uv, x);
-      e_p   = gm_p * (dv_dm * 500.0 + dv_cm / 1000.0);
-      e_n   = gm_n * (-dv_dm * 500.0 + dv_cm / 1000.0);
+      // Gate steps, each side through its own gm. Half the differential step
+      // in V gives uA against gm in uS, and the common-mode step in uV gives
+      // pA.
+      steps(x, dv_dm, dv_cm);
+      e_p = gm_p * (dv_dm * 500.0 + dv_cm / 1000.0);
+      e_n = gm_n * (-dv_dm * 500.0 + dv_cm / 1000.0);
 
-      side_p += e_p;
-      side_n += e_n;
-      fresh   = 1;
-      return poly(gain, x) * (side_p - side_n);
+      side_p     += e_p;
+      side_n     += e_n;
+      fresh       = 1;
+      held_na     = poly(gain, x) * (side_p - side_n);
+      drift_na_us = men ? poly(drift_on_na_us, x) : poly(drift_off_na_us, x);
+      return held_na;
+    endfunction
+
+    // The last hold's output after t_ns from S3 opening. The drift is not
+    // scaled by the gain, as the rig measures it at the output.
+    function real held_at(real t_ns);
+      return held_na + drift_na_us * (t_ns - hold_ns) / 1000.0;
     endfunction
 
     // One window of sample_ns at a constant input, then hold.
@@ -286,9 +328,10 @@ package kh_model;
     // --------------------------------------------------------------------------
 
     function void load(string path);
-      string  keys[16] = '{"corner", "c_g_ff", "sample_ns", "a_dm", "c1_ff", "c3_ff",
-                           "co1_ff", "co2_ff", "cg_ff", "gm_p_us", "gm_n_us", "dq_fc",
-                           "dvcm_on_uv", "dvcm_off_uv", "dvx_on_uv", "gain"};
+      string  keys[20] = '{"corner", "c_g_ff", "s1_close_ns", "s3_open_ns", "hold_ns", "a_dm",
+                           "c1_ff", "c3_ff", "co1_ff", "co2_ff", "cg_ff", "gm_p_us",
+                           "gm_n_us", "dq_fc", "dvcm_on_uv", "dvcm_off_uv", "dvdm_on_uv",
+                           "drift_on_na_us", "drift_off_na_us", "gain"};
       bit     seen[string];
       int     file;
       int     line_number = 0;
@@ -325,14 +368,16 @@ package kh_model;
         if (words[0] == "poly") begin
           key = words.size() > 1 ? words[1] : "";
           case (key)
-            "gm_p_us":     gm_p_us     = coefficients(words, where);
-            "gm_n_us":     gm_n_us     = coefficients(words, where);
-            "dq_fc":       dq_fc       = coefficients(words, where);
-            "dvcm_on_uv":  dvcm_on_uv  = coefficients(words, where);
-            "dvcm_off_uv": dvcm_off_uv = coefficients(words, where);
-            "dvx_on_uv":   dvx_on_uv   = coefficients(words, where);
-            "gain":        gain        = coefficients(words, where);
-            default:       $fatal(1, "%s: no polynomial named '%s'", where, key);
+            "gm_p_us":         gm_p_us         = coefficients(words, where);
+            "gm_n_us":         gm_n_us         = coefficients(words, where);
+            "dq_fc":           dq_fc           = coefficients(words, where);
+            "dvcm_on_uv":      dvcm_on_uv      = coefficients(words, where);
+            "dvcm_off_uv":     dvcm_off_uv     = coefficients(words, where);
+            "dvdm_on_uv":      dvdm_on_uv      = coefficients(words, where);
+            "drift_on_na_us":  drift_on_na_us  = coefficients(words, where);
+            "drift_off_na_us": drift_off_na_us = coefficients(words, where);
+            "gain":            gain            = coefficients(words, where);
+            default:           $fatal(1, "%s: no polynomial named '%s'", where, key);
           endcase
 
         // Scalars
@@ -340,16 +385,18 @@ package kh_model;
           key = words[0];
           if (words.size() != 2) $fatal(1, "%s: %s takes exactly one value", where, key);
           case (key)
-            "corner":    corner    = words[1];
-            "c_g_ff":    c_g_ff    = number(words[1], where);
-            "sample_ns": sample_ns = number(words[1], where);
-            "a_dm":      a_dm      = number(words[1], where);
-            "c1_ff":     c1_ff     = number(words[1], where);
-            "c3_ff":     c3_ff     = number(words[1], where);
-            "co1_ff":    co1_ff    = number(words[1], where);
-            "co2_ff":    co2_ff    = number(words[1], where);
-            "cg_ff":     cg_ff     = number(words[1], where);
-            default:     $fatal(1, "%s: unknown key '%s'", where, key);
+            "corner":      corner      = words[1];
+            "c_g_ff":      c_g_ff      = number(words[1], where);
+            "s1_close_ns": s1_close_ns = number(words[1], where);
+            "s3_open_ns":  s3_open_ns  = number(words[1], where);
+            "hold_ns":     hold_ns     = number(words[1], where);
+            "a_dm":        a_dm        = number(words[1], where);
+            "c1_ff":       c1_ff       = number(words[1], where);
+            "c3_ff":       c3_ff       = number(words[1], where);
+            "co1_ff":      co1_ff      = number(words[1], where);
+            "co2_ff":      co2_ff      = number(words[1], where);
+            "cg_ff":       cg_ff       = number(words[1], where);
+            default:       $fatal(1, "%s: unknown key '%s'", where, key);
           endcase
         end
 
@@ -364,7 +411,13 @@ package kh_model;
       foreach (keys[k])
         if (!seen.exists(keys[k])) $fatal(1, "%s: %s is missing", path, keys[k]);
       if (!(c_g_ff > 0.0)) $fatal(1, "%s: c_g_ff %g is not positive", path, c_g_ff);
-      if (!(sample_ns > 0.0)) $fatal(1, "%s: sample_ns %g is not positive", path, sample_ns);
+      if (!(hold_ns > 0.0)) $fatal(1, "%s: hold_ns %g is not positive", path, hold_ns);
+
+      // Window of the rig's 1 us clock, from S1 closing to S3 opening
+      sample_ns = 500.0 - s1_close_ns + s3_open_ns;
+      if (!(sample_ns > 0.0))
+        $fatal(1, "%s: sampling window of %g ns (s1_close_ns %g, s3_open_ns %g) is not positive",
+               path, sample_ns, s1_close_ns, s3_open_ns);
     endfunction
 
   endclass
