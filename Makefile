@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch atten-pair sine plots datasheet clean
+.PHONY: all netlist test demo signoff crossings mismatch atten-pair atten-coupling sine plots datasheet clean
 
 all: netlist test
 
@@ -70,6 +70,27 @@ atten-pair: netlist layout
 	@grep -q 'option reltol=1e-5 vntol=1e-10 ' build/extra/atten_tighter.sp \
 	    || { echo "atten-pair: the tight setting of benches/atten.sp was not found"; exit 1; }
 	signoff sim signoff/extra/atten.toml atten atten_tighter --corner tt -j 2
+
+# atten at tt with 0.25 fF from each output to its own side's X, then to the
+# other side's, added to a build copy of the whole cell. The design notes
+# and the datasheet record both ratios.
+COUPLING := 0.25f
+
+atten-coupling: netlist layout
+	@mkdir -p build/extra
+	sed 's/^\.ends kh_cell/cwireop outp xp $(COUPLING)\ncwireon outn xn $(COUPLING)\n.ends kh_cell/' \
+	    spice/kh_cell.spice > build/extra/kh_cell_own.spice
+	sed 's/^\.ends kh_cell/cwireop outp xn $(COUPLING)\ncwireon outn xp $(COUPLING)\n.ends kh_cell/' \
+	    spice/kh_cell.spice > build/extra/kh_cell_cross.spice
+	@for side in own cross; do \
+	    grep -q '^cwireop outp x' build/extra/kh_cell_$$side.spice \
+	        || { echo "atten-coupling: no .ends kh_cell line in spice/kh_cell.spice"; exit 1; }; \
+	    sed 's|^\.include spice/kh_cell\.spice|.include build/extra/kh_cell_'$$side'.spice|' \
+	        benches/atten.sp > build/extra/atten_$$side.sp; \
+	    grep -q "^.include build/extra/kh_cell_$$side.spice" build/extra/atten_$$side.sp \
+	        || { echo "atten-coupling: benches/atten.sp does not include spice/kh_cell.spice"; exit 1; }; \
+	done
+	signoff sim signoff/extra/atten.toml atten_own atten_cross --corner tt -j 2
 
 # 64 held samples of a full-scale sine at 484.375 kHz and their spectrum, at
 # tt and ss_hot, both corners at once.

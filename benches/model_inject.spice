@@ -17,12 +17,12 @@ vsig    sig 0 pwl(0 0  4.75u 0  4.755u 4  5.75u 4  5.755u -4  6.75u -4  6.755u 2
 * ngspice applies an option changed at a stop to the resumed run only then.
 .options method=gear reltol=3e-4
 .tran 0.5n 10.05u 0 1n
-.save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.xp) v(xa.xn) v(xa.yp) v(xa.yn) v(xa.phs_b)
+.save v(vdd) v(xa.xcore.gp) v(xa.xcore.gn) v(xa.xp) v(xa.xn) v(xa.yp) v(xa.yn) v(xa.phs_b) v(xa.phe)
 
 .control
 set num_threads=1
 echo "# kernelhold table model_inject" > inject.dat
-echo "# columns men level_ua gatep_v gaten_v stepp_uv stepn_uv stepx_uv stepy_uv s1_open_ns s1_close_ns" >> inject.dat
+echo "# columns men level_ua gatep_v gaten_v stepp_uv stepn_uv midp_uv midn_uv stepx_uv stepy_uv s3_open_ns s1_open_ns s1_close_ns" >> inject.dat
 compose levels values 4 (-4) 2 (-2) 0
 
 foreach men 1 0
@@ -49,14 +49,21 @@ foreach men 1 0
   let half = 0.5 * supply
 
 * ------------------------------------------------------------------------------
-* Gate steps from before the clock falls to the end of hold
+* Gate steps from before the clock falls to two instants of the hold
 * ------------------------------------------------------------------------------
 
+* Each step is read 100 ns before the end of hold and at its end, where B
+* reads the held current, so that a drift is told from a step. The input
+* changes 250 ns into the hold and kicks the gates, and the differential
+* loop has settled again by 400 ns.
   let k = 0
   while k < 5
-    let before = (5.5 + k) * 1u - 1n
-    let after = (6 + k) * 1u
-    let late = after - 1n
+    let falls = (5.5 + k) * 1u
+    let rises = (6 + k) * 1u
+    let before = falls - 1n
+    let middle = falls + 400n
+    let after = rises
+    let late = rises - 1n
     meas tran opens when v(xa.phs_b)=$&half rise=1 td=$&before > /dev/null
     meas tran closes when v(xa.phs_b)=$&half fall=1 td=$&late > /dev/null
     meas tran pb find v(xa.xcore.gp) at=$&before > /dev/null
@@ -68,8 +75,12 @@ foreach men 1 0
     let shiftn = v(xa.xcore.gn) - nb
     meas tran pa find shiftp at=$&after > /dev/null
     meas tran na find shiftn at=$&after > /dev/null
+    meas tran pm find shiftp at=$&middle > /dev/null
+    meas tran nm find shiftn at=$&middle > /dev/null
     let stepp = pa * 1e6
     let stepn = na * 1e6
+    let midp = pm * 1e6
+    let midn = nm * 1e6
 
 * differential steps of the amplifier's input and output
     let inputs = v(xa.xp) - v(xa.xn)
@@ -82,10 +93,18 @@ foreach men 1 0
     meas tran yafter find shifty at=$&after > /dev/null
     let stepx = xafter * 1e6
     let stepy = yafter * 1e6
-    let openns = (opens - before) * 1e9
-    let closens = (closes - before) * 1e9
+
+* Switch instants from their own clock edges. With men low S3 never
+* opens, and its column holds zero.
+    let s3ns = 0
+    if $men = 1
+      meas tran s3open when v(xa.phe)=$&half fall=1 td=$&before > /dev/null
+      let s3ns = (s3open - falls) * 1e9
+    end
+    let openns = (opens - falls) * 1e9
+    let closens = (closes - rises) * 1e9
     let level = levels[k]
-    echo "$men $&level $&pb $&nb $&stepp $&stepn $&stepx $&stepy $&openns $&closens" >> inject.dat
+    echo "$men $&level $&pb $&nb $&stepp $&stepn $&midp $&midn $&stepx $&stepy $&s3ns $&openns $&closens" >> inject.dat
     let k = k + 1
   end
 end

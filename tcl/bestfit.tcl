@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval bestfit {
-    namespace export line worst check
+    namespace export line worst check agreement
 }
 
 # Slope and intercept of y against x.
@@ -79,4 +79,32 @@ proc bestfit::check {rows columns} {
         error "bestfit: slope $slope is outside 0.9 to 1.1"
     }
     return [list $deviation $where $slope $intercept $signed]
+}
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+# Worst point-by-point difference of the two sets of deviations, each from
+# its own line, and what a straight line with no deviation scores at the
+# same inputs. Their ratio is 1 for a model that adds nothing and more for
+# one whose deviations have the wrong sign.
+proc bestfit::agreement {xs transistor model} {
+    if {[llength $model] != [llength $xs]} {
+        error "bestfit: [llength $model] model points against [llength $xs] inputs"
+    }
+    lassign [line $xs $transistor] tslope tintercept
+    lassign [line $xs $model] mslope mintercept
+    set agree 0.0
+    set ideal 0.0
+    foreach x $xs y $transistor modelled $model {
+        set deviation [expr {$y - $tintercept - $tslope * $x}]
+        set modelDeviation [expr {$modelled - $mintercept - $mslope * $x}]
+        set agree [expr {max($agree, abs($modelDeviation - $deviation))}]
+        set ideal [expr {max($ideal, abs($deviation))}]
+    }
+    if {$ideal == 0.0} {
+        error "bestfit: the transistors' deviations are all zero, so no ratio can be formed"
+    }
+    return [list $agree $ideal [expr {$agree / $ideal}] [expr {$mslope - $tslope}]]
 }

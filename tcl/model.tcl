@@ -170,30 +170,48 @@ if {$a_dm < 10.0} {
 
 deck inject "gate steps of the hold phase in the two-cell rig" [expand benches/model_inject.spice]
 simulate inject
-set columns {men level_ua gatep_v gaten_v stepp_uv stepn_uv stepx_uv stepy_uv s1_open_ns s1_close_ns}
+set columns [concat {men level_ua gatep_v gaten_v stepp_uv stepn_uv midp_uv midn_uv} \
+    {stepx_uv stepy_uv s3_open_ns s1_open_ns s1_close_ns}]
 set rows [table::read [sibling inject.dat] model_inject $columns]
 set on {}
 set off {}
 set shifts {}
+set closings {}
+set openings {}
 foreach row $rows {
-    lassign $row men x - - stepp stepn stepx stepy opens closes
+    lassign $row men x - - stepp stepn midp midn stepx stepy s3open - s1close
+    lappend closings $s1close
     if {$men} {
-        lappend on [list $x $stepp $stepn]
+        lappend on [list $x $stepp $stepn $midp $midn]
+        lappend openings $s3open
 
         # The amplifier's input less its virtual ground -Y / a_dm at the end
-        # of hold, resolved at the two full-scale levels only.
+        # of hold, printed for the datasheet. The model does not use it.
         if {abs($x) == 4.0} {
             lappend shifts [list $x [expr {$stepx + $stepy / $a_dm}]]
         }
     } else {
-        lappend off [list $x $stepp $stepn]
+        lappend off [list $x $stepp $stepn $midp $midn]
     }
-    lappend windows [expr {1000.0 - ($closes - $opens)}]
 }
 if {[llength $on] != 5 || [llength $off] != 5} {
     error "model: [llength $on] Miller-on and [llength $off] Miller-off levels, not 5 each"
 }
-set sample_ns [expr {[tcl::mathfunc::min {*}$windows]}]
+
+# The window runs from S1 closing to S3 opening, where the Miller-on cell
+# samples. The latest closing and the earliest opening give the shortest.
+set s1_close_ns [tcl::mathfunc::max {*}$closings]
+set s3_open_ns [tcl::mathfunc::min {*}$openings]
+foreach name {s1_close_ns s3_open_ns} {
+    if {[set $name] <= 0.0 || [set $name] >= 500.0} {
+        error "model: $name [set $name] lies outside its half period"
+    }
+}
+set sample_ns [expr {500.0 - $s1_close_ns + $s3_open_ns}]
+
+# The rig reads the held current at the rising edge, and the drift over the
+# last 100 ns of the hold.
+set hold_ns [expr {500.0 - $s3_open_ns}]
 
 # Miller off, the gate sees C1 + C3 + Cg, so the charge is 2 C_off dv.
 set c_off [expr {$c1_ff + $c3_ff + $cg_ff}]
@@ -208,10 +226,8 @@ set dvcm_on_uv [polyfit $xs $cmon 2]
 if {[llength $shifts] != 2} {
     error "model: [llength $shifts] full-scale Miller-on levels for the input shift, not 2"
 }
-set dvx_on_uv [polyfit [lmap row $shifts {lindex $row 0}] [lmap row $shifts {lindex $row 1}] 1]
 
-# Signal-dependent differential step at full scale, half of +4 uA less -4
-# uA. Only these two Miller-on levels run at the tight setting.
+# Differential step of each full-scale level at the end of hold
 proc fullscale {rows} {
     foreach row $rows {
         lassign $row x stepp stepn
@@ -220,10 +236,48 @@ proc fullscale {rows} {
     if {![info exists step(4.0)] || ![info exists step(-4.0)]} {
         error "model: no full-scale level in the hold table"
     }
-    return [expr {($step(4.0) - $step(-4.0)) / 2.0}]
+    return [list $step(4.0) $step(-4.0)]
 }
-set step_off_uv [fullscale $off]
-set step_on_uv [fullscale $on]
+
+# Signal-dependent part, half of +4 uA less -4 uA. Only these two
+# Miller-on levels run at the tight setting, so the model takes the
+# Miller-on step as the line through them.
+lassign [fullscale $off] plus minus
+set step_off_uv [expr {($plus - $minus) / 2.0}]
+lassign [fullscale $on] plus minus
+set step_on_uv [expr {($plus - $minus) / 2.0}]
+set dvdm_on_uv [list [expr {($plus + $minus) / 2.0}] [expr {($plus - $minus) / 8.0}]]
+
+# Drift of the held current through each side's gm, in nA per us
+proc drifts {rows} {
+    global gm_p_us gm_n_us
+    set rates {}
+    foreach row $rows {
+        lassign $row x stepp stepn midp midn
+        set ratep [expr {($stepp - $midp) / 0.1}]
+        set raten [expr {($stepn - $midn) / 0.1}]
+        lappend rates [expr {([polyval $gm_p_us $x] * $ratep - [polyval $gm_n_us $x] * $raten) / 1000.0}]
+    }
+    return $rates
+}
+
+# The drift is carried where it moves the held current by more than 0.1 nA
+# over the rig's hold at some level, and left at zero where it is smaller.
+set drift_hold_na 0.0
+foreach state {on off} {
+    set rates [drifts [set $state]]
+    set xs [lmap row [set $state] {lindex $row 0}]
+    foreach x $xs rate $rates {
+        set drift($state,$x) $rate
+        set drift_hold_na [expr {max($drift_hold_na, abs($rate) * $hold_ns / 1000.0)}]
+    }
+    set drift_${state}_fit [polyfit $xs $rates 2]
+    set drift_${state}_fs [expr {($drift($state,4.0) - $drift($state,-4.0)) / 2.0}]
+}
+set drift_carried [expr {$drift_hold_na > 0.1}]
+foreach state {on off} {
+    set drift_${state}_na_us [expr {$drift_carried ? [set drift_${state}_fit] : {0}}]
+}
 
 # Gate capacitance while sampling, from the step's time constant. The step
 # ends at +4 uA, where side n carries 8 uA and sets the tail.
@@ -245,16 +299,17 @@ set params [sibling params.txt]
 set channel [open $params w]
 puts $channel "# kernelhold model parameters"
 puts $channel [format "%-12s %s" corner $corner]
-foreach name {c_g_ff sample_ns a_dm c1_ff c3_ff co1_ff co2_ff cg_ff} {
+foreach name {c_g_ff s1_close_ns s3_open_ns hold_ns a_dm c1_ff c3_ff co1_ff co2_ff cg_ff} {
     puts $channel [format "%-12s %.9g" $name [set $name]]
 }
-foreach name {gm_p_us gm_n_us dq_fc dvcm_on_uv dvcm_off_uv dvx_on_uv gain} {
-    puts $channel [format "poly %-12s %s" $name [lmap value [set $name] {format %.9g $value}]]
+foreach name {gm_p_us gm_n_us dq_fc dvdm_on_uv dvcm_on_uv dvcm_off_uv drift_on_na_us
+        drift_off_na_us gain} {
+    puts $channel [format "poly %-15s %s" $name [lmap value [set $name] {format %.9g $value}]]
 }
 puts $channel "end"
 close $channel
 
-# Runs the model, and returns its table and the hold capacitances it used.
+# Runs the model, and returns its table and the hold capacitance it used.
 proc model {men mode {name ""} {arguments {}}} {
     if {$name eq ""} {
         set name ${mode}_men$men
@@ -268,14 +323,14 @@ proc model {men mode {name ""} {arguments {}}} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {![regexp {C_M ([-+0-9.eE]+) fF, K_X ([-+0-9.eE]+) fF} $text -> capacitance shift]} {
-        error "model: $log gives no C_M and K_X"
+    if {![regexp {C_M ([-+0-9.eE]+) fF} $text -> capacitance]} {
+        error "model: $log gives no C_M"
     }
-    return [list $out $capacitance $shift]
+    return [list $out $capacitance]
 }
 
 set columns {index in_na out_na}
-lassign [model 1 sweep] table c_m k_x
+lassign [model 1 sweep] table c_m
 set sweep [table::read $table model_sweep $columns]
 if {[llength $sweep] != 1025} {
     error "model: [llength $sweep] sweep points, not 1025"
@@ -301,29 +356,75 @@ if {[llength $rows] != 64} {
 }
 set spectrum64 [sine::harmonics [table::column $rows $columns out_na] 31]
 
-# Equation (7) against the transistors: the Miller-off step scaled by the
-# model's C_off / C_M, with the amplifier's measured input shift through
-# K_X / C_M, must land within a factor of two of the Miller-on step measured
-# in the rig. Equation (7) alone is printed beside it.
-set shift_uv [expr {([polyval $dvx_on_uv 4.0] - [polyval $dvx_on_uv -4.0]) / 2.0}]
+# ------------------------------------------------------------------------------
+# The model's own attenuation
+# ------------------------------------------------------------------------------
+
+# Full-scale injection error of the held current, Miller off over Miller on.
+# As in the atten testbench, the Miller-on error adds its common-mode and
+# differential parts by magnitude, so parts that cancel cannot inflate it.
+proc injection {men} {
+    set columns {index in_na cm_na dm_na}
+    set rows [table::read [lindex [model $men inject] 0] model_inject $columns]
+    if {[llength $rows] != 1025} {
+        error "model: [llength $rows] injection levels, not 1025"
+    }
+    lassign [lindex $rows 0] - minus cm_minus dm_minus
+    lassign [lindex $rows end] - plus cm_plus dm_plus
+    if {$minus != -4000.0 || $plus != 4000.0} {
+        error "model: the injection table does not end at -4 and +4 uA"
+    }
+    set cm [expr {abs($cm_plus - $cm_minus) / 2.0}]
+    set dm [expr {abs($dm_plus - $dm_minus) / 2.0}]
+    set sum [expr {abs($cm_plus + $dm_plus - $cm_minus - $dm_minus) / 2.0}]
+    return [list $sum [expr {$cm + $dm}] $cm $dm]
+}
+lassign [injection 0] e_off_na
+lassign [injection 1] - e_on_na e_on_cm_na e_on_dm_na
+if {$e_on_na == 0.0} {
+    error "model: the model's Miller-on injection error is exactly zero"
+}
+
+# ------------------------------------------------------------------------------
+# Equation (7) against the rig
+# ------------------------------------------------------------------------------
+
+# The Miller-off step scaled by C_off / C_M is what equation (7) predicts
+# for the Miller-on step. The model carries the measured step, so this only
+# judges the equation, and a miss beyond a factor of two is reported.
+foreach pair $shifts {
+    lassign $pair x value
+    set shift($x) $value
+}
+set shift_uv [expr {($shift(4.0) - $shift(-4.0)) / 2.0}]
 set step_eq7_uv [expr {$step_off_uv * $c_m_off / $c_m}]
-set step_model_uv [expr {$step_eq7_uv + $k_x * $shift_uv / $c_m}]
 if {$step_on_uv == 0.0} {
     error "model: the Miller-on full-scale step reads exactly zero"
 }
 set eq7_ratio [expr {$step_eq7_uv / $step_on_uv}]
-set model_ratio [expr {$step_model_uv / $step_on_uv}]
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 puts [format "sig_err_na = %.4f" $sig_err]
 puts [format "sfdr_db = %.2f" $sfdr]
 puts [format "gain = %.6f" $model_gain]
 puts [format "sig_err_off_na = %.4f" $sig_err_off]
+puts [format "atten_ratio = %.2f" [expr {$e_off_na / $e_on_na}]]
+puts [format "atten_off_na = %.4f" $e_off_na]
+puts [format "atten_on_na = %.4f" $e_on_na]
+puts [format "atten_on_cm_na = %.4f" $e_on_cm_na]
+puts [format "atten_on_dm_na = %.4f" $e_on_dm_na]
 foreach name {h2_dbc h3_dbc spur_dbc} {
     puts [format "sine64_$name = %.2f" [dict get $spectrum64 $name]]
 }
 puts [format "sine64_spur_bin = %d" [dict get $spectrum64 spur_bin]]
 puts [format "tau_ns = %.2f" $tau_ns]
+puts [format "s1_close_ns = %.2f" $s1_close_ns]
+puts [format "s3_open_ns = %.2f" $s3_open_ns]
 puts [format "sample_ns = %.1f" $sample_ns]
+puts [format "hold_ns = %.1f" $hold_ns]
 puts [format "a_dm = %.1f" $a_dm]
 puts [format "c1_ff = %.1f" $c1_ff]
 puts [format "c3_ff = %.1f" $c3_ff]
@@ -331,18 +432,20 @@ puts [format "cg_ff = %.1f" $cg_ff]
 puts [format "co1_ff = %.1f" $co1_ff]
 puts [format "co2_ff = %.3f" $co2_ff]
 puts [format "c_m_pf = %.2f" [expr {$c_m / 1000.0}]]
-puts [format "attenuation = %.1f" [expr {$c_m / $c_m_off}]]
+puts [format "c_m_over_c_off = %.1f" [expr {$c_m / $c_m_off}]]
 puts [format "c_g_ff = %.1f" $c_g_ff]
 puts [format "step_off_uv = %.3f" $step_off_uv]
 puts [format "step_on_uv = %.4f" $step_on_uv]
 puts [format "step_on_eq7_uv = %.4f" $step_eq7_uv]
 puts [format "eq7_ratio = %.3f" $eq7_ratio]
 puts [format "input_shift_uv = %.4f" $shift_uv]
-puts [format "step_on_model_uv = %.4f" $step_model_uv]
-puts [format "step_ratio = %.3f" $model_ratio]
-if {$model_ratio < 0.5 || $model_ratio > 2.0} {
-    error [format "model: equation (7) with the input shift gives a Miller-on step of %.4f uV,\
-        %.3f times the %.4f uV measured in the rig" $step_model_uv $model_ratio $step_on_uv]
+puts [format "drift_on_na_us = %.4f" $drift_on_fs]
+puts [format "drift_off_na_us = %.4f" $drift_off_fs]
+puts [format "drift_hold_na = %.4f" $drift_hold_na]
+puts [format "drift_carried = %d" $drift_carried]
+if {$eq7_ratio < 0.5 || $eq7_ratio > 2.0} {
+    puts [format "note: equation (7) gives %.4f uV for the Miller-on step, %.3f times the %.4f uV\
+        measured in the rig, outside a factor of two" $step_eq7_uv $eq7_ratio $step_on_uv]
 }
 
 # ------------------------------------------------------------------------------
@@ -372,7 +475,6 @@ set tout [table::column $transistor $columns out_na]
 lassign [bestfit::check $transistor $columns] transistorError - tslope tintercept
 
 # The 17 levels lie on the 1025-point sweep, every 64th point.
-set min {}
 set mout {}
 foreach x $tin {
     set index [expr {round(($x + 4000.0) / 7.8125)}]
@@ -380,22 +482,14 @@ foreach x $tin {
     if {abs([lindex $row 1] - $x) > 1e-6} {
         error "model: level $x nA is not on the model's sweep"
     }
-    lappend min [lindex $row 1]
     lappend mout [lindex $row 2]
 }
-lassign [bestfit::line $min $mout] mslope mintercept
-set agree 0.0
-set ideal 0.0
-foreach x $tin y $tout modelled $mout {
-    set transistorDeviation [expr {$y - $tintercept - $tslope * $x}]
-    set modelDeviation [expr {$modelled - $mintercept - $mslope * $x}]
-    set agree [expr {max($agree, abs($modelDeviation - $transistorDeviation))}]
-    set ideal [expr {max($ideal, abs($transistorDeviation))}]
-}
+lassign [bestfit::agreement $tin $tout $mout] agree ideal agree_ratio gain_diff
 
 # A straight line, which has no deviation at all, scores the transistors'
 # own worst deviation, so the agreement means something only well below it.
 puts [format "agree_na = %.4f" $agree]
 puts [format "ideal_line_agree_na = %.4f" $ideal]
-puts [format "gain_diff = %.6f" [expr {$mslope - $tslope}]]
+puts [format "agree_ratio = %.4f" $agree_ratio]
+puts [format "gain_diff = %.6f" $gain_diff]
 puts [format "transistor_sig_err_na = %.4f" $transistorError]

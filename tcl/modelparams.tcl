@@ -6,7 +6,7 @@ lassign $argv run target
 if {$run eq "" || $target eq ""} {
     error "usage: tclsh tcl/modelparams.tcl RUN_FOLDER TARGET_FOLDER"
 }
-set corners {tt ss_cold ss_hot ff_hot}
+set corners {tt ss_cold ss_hot ff_hot fs_lv_cold}
 # The commit of the clone that the run was made in
 set commit [string trim [exec git -C $run rev-parse --short HEAD]]
 

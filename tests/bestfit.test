@@ -76,6 +76,61 @@ test bestfit-worst-positive {a positive worst deviation keeps its sign} -body {
 } -result 12.000
 
 # ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+# The transistors of lin_negative.dat deviate by -2, +5, +9 and -12 nA from
+# the identity, their own line, with no mean and no slope. A model with nine
+# tenths of each deviation keeps that line and misses by 1.2 nA at the
+# worst, against the ideal line's 12 nA.
+proc agreeCase {transform} {
+    set rows [table::read [file join $::cases lin_negative.dat] lin $::linColumns]
+    set xs [table::column $rows $::linColumns in_na]
+    set ys [table::column $rows $::linColumns out_na]
+    set model {}
+    foreach x $xs y $ys {
+        lappend model [apply $transform $x [expr {$y - $x}]]
+    }
+    return [bestfit::agreement $xs $ys $model]
+}
+
+test bestfit-agree-close {a model with nine tenths of the deviations scores 0.1} -body {
+    lassign [agreeCase {{x deviation} {expr {$x + 0.9 * $deviation}}}] agree ideal ratio
+    list [format %.3f $agree] [format %.3f $ideal] [format %.4f $ratio]
+} -result {1.200 12.000 0.1000}
+
+# A straight line adds nothing and scores exactly the ideal line's 12 nA,
+# so its ratio of 1 fails a bound of 0.8.
+test bestfit-agree-line {an ideal straight line as the model scores a ratio of 1} -body {
+    lassign [agreeCase {{x deviation} {expr {0.999 * $x + 3.0}}}] agree ideal ratio
+    list [format %.3f $agree] [format %.4f $ratio] [expr {$ratio <= 0.8}]
+} -result {12.000 1.0000 0}
+
+# Deviations of the wrong sign double the worst difference.
+test bestfit-agree-negated {a model with its deviations negated scores a ratio of 2} -body {
+    lassign [agreeCase {{x deviation} {expr {$x - $deviation}}}] agree ideal ratio
+    list [format %.3f $agree] [format %.4f $ratio] [expr {$ratio <= 0.8}]
+} -result {24.000 2.0000 0}
+
+# The worst difference is found wherever it lies in the list.
+test bestfit-agree-order {the worst difference is found in either order} -body {
+    set xs {-1000 0 1000 2000 -2000}
+    set ys {-1000 3 1000 2000 -2000}
+    set model {-1000 0 1000 2000 -2000}
+    set forward [bestfit::agreement $xs $ys $model]
+    set backward [bestfit::agreement [lreverse $xs] [lreverse $ys] [lreverse $model]]
+    list [format %.4f [lindex $forward 0]] [format %.4f [lindex $backward 0]]
+} -result {2.4000 2.4000}
+
+test bestfit-agree-short {a model shorter than the sweep fails} -body {
+    bestfit::agreement {-1 0 1 2} {-1 0.5 1 2} {-1 0 1}
+} -returnCodes error -match glob -result {*3 model points against 4 inputs}
+
+test bestfit-agree-flat {transistors with no deviation give no ratio} -body {
+    bestfit::agreement {-1 0 1 2} {-1 0 1 2} {-1 0 1 2}
+} -returnCodes error -match glob -result {*deviations are all zero*}
+
+# ------------------------------------------------------------------------------
 # Broken tables
 # ------------------------------------------------------------------------------
 
