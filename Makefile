@@ -10,7 +10,7 @@ SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test demo signoff crossings mismatch atten-pair atten-coupling sine plots datasheet clean
+.PHONY: all netlist test demo signoff crossings mismatch atten-pair atten-coupling sine lag plots datasheet clean
 
 all: netlist test
 
@@ -96,6 +96,10 @@ atten-coupling: netlist layout
 # tt and ss_hot, both corners at once.
 sine: netlist layout
 	signoff sim signoff/extra/sine.toml sine --corner tt,ss_hot -j 2
+
+# Tracking lag at the sine's frequency against the level, at the same corners
+lag: netlist layout
+	signoff sim signoff/extra/sine.toml lag --corner tt,ss_hot -j 2
 
 clean:
 	rm -rf build

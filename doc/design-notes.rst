@@ -324,6 +324,21 @@ metal4 now flank both outputs, and the plate is wider, which leaves
 1.7 aF. The Miller-on error now follows equation (7) and no longer rests
 on a cancellation that other corners need not repeat.
 
+4.9 Margin of the attenuation to wiring
+---------------------------------------
+
+Outside the core the nets between the blocks are ideal until the whole cell
+is drawn, and 0.5 fF from an output to its own side's X took the attenuation
+at tt from 73 to 10.2. ``make atten-coupling`` runs atten at tt with
+0.25 fF from each output to X, added to a build copy of the whole cell, on
+its own side and then on the other side. The ratio fell to 20.98 and 15.69
+(differential part of E_on 0.483 and -0.670 nA, against -0.093 nA without
+the coupling), from 73.1. Both hold the limit of 10, so the core's X routing
+was left as it is. Tens of micrometres of parallel wire reach such a
+coupling (design review, DR32), which is why the whole cell keeps X apart
+from the outputs, the drains and the clocks. The runs used the netlists of
+commit cf64f4f, with the core extracted and the other blocks as schematics.
+
 5. Testbenches
 ==============
 
@@ -875,6 +890,18 @@ gave the following spread.
 Mismatch moves E_on within the spread that the simulator alone gives
 (section 5.8), and the lowest ratio still holds 8.6 times the row's bound.
 
+The lock's fifth corner, fs_lv_cold (fast PMOS, slow NMOS, 1.62 V, -40 C,
+high R and C), runs every row that runs at every corner. ``signoff sim`` of
+each bench there on commit cf64f4f (extracted core) gave sig_err 1.387 nA,
+gain 0.99557, acquisition 285.1 ns from S1 closing, function 36.96 nA, phase
+margins 78.0, 84.8 and 80.0 deg, a phe_b skew of 0.040 ns and a window of
+490.1 ns, and the model's SFDR 72.2 dB. Eight fixed-seed samples of lin put
+the gain between 0.99418 and 0.99643 with a sigma of 0.00080, so its mean
+less three sigma is 0.99313 and the row gain_mismatch misses 0.995. The
+source's pfet_01v8_lvt cascode keeps 0.104 V against a saturation voltage of
+0.085 V there, its gds rises to 40 uS against 2.9 uS at tt, and vbpc does not
+follow that device. The row stays pending until the cascode bias tracks it.
+
 8. Schematic and extracted
 ==========================
 
@@ -1131,22 +1158,16 @@ tt and ss_cold is the 7 aF that still couples dp and the outputs to X. The
 shift's cause inside the amplifier has not been found, and ss_cold stands
 within 5 % of the check's bound.
 
-9.10 Tracking and the sine spectrum
------------------------------------
+9.10 Tracking and the sine spectrum (withdrawn)
+-----------------------------------------------
 
-The model treated each sample as a step, so its spectrum held only the
-static bow of its fits (SFDR of 79.6 to 92.7 dB), while a transistor sine of
-the first cut near Nyquist showed a third harmonic near -76.5 dBc at tt. It
-now tracks the input over the sampling window on each side with
-tau = C_G / gm at the side's present current, C_G being the step's time
-constant times the slower side's gm at +4 uA, and its SFDR over 4096 points
-falls to 68.0 to 74.4 dB (model bench at every corner, commit 01a6486).
-The transistor sine (``make sine``) lags the input by 28.9 ns at tt and
-38.7 ns at ss_hot while it samples, about 24 % less than the step's time
-constant of 37.8 and 51.0 ns, because the step's tail is set by a slower
-pole of the sampling network than the one that sets a sine's lag. The
-model takes tau from the step as the architecture gives it, so it shows
-more tracking distortion than the transistors (section 7 of the datasheet).
+This note read the transistor sine's lag at S1's opening (28.9 ns at tt)
+against the step's time constant (37.8 ns) and put the model's 3.3 dB
+excess of H3 at tt down to a time constant 24 % too long. The Miller-on cell
+samples when S3 opens, and in hold its loop restores the charge that S3
+froze on X, so the held output lags the input by 38.1 ns from S3's opening,
+within 1 % of the step's time constant. The reading was wrong, and section
+9.12 replaces it.
 
 9.11 Gain against the transistors
 ---------------------------------
@@ -1159,3 +1180,134 @@ at 31 uS, and the model has no input source. The agreement row compares
 deviations from each one's own line, so the gain difference does not enter
 it. An ideal straight line scores 0.33 nA on that row against the model's
 0.20 nA at tt.
+
+9.12 Sampling instant and the third harmonic
+--------------------------------------------
+
+The model's window now runs from S1 closing to S3 opening. The injection
+run measures both instants in the rig at every corner: S1 closes 17.6 to
+30.7 ns after the rising edge and S3 opens 2.9 to 5.2 ns after the falling
+edge, so the window is 474.5 ns at ss_hot and 485.1 ns at tt. The move did
+not change the model's third harmonic (-73.53 dBc at tt and -68.05 dBc at
+ss_hot, 64 samples of 31 cycles), because a first-order tracker distorts by
+its signal-dependent lag wherever the sample is taken. The transistors give
+-76.77 and -69.19 dBc (``make sine`` on commit 8d6d225), so the gap is
+3.24 dB at tt and 1.14 dB at ss_hot.
+
+The lag testbench (benches/lag.sp, ``make lag``) runs an AC analysis while
+sampling at three levels and reads, at 484.375 kHz, the lag of
+V_G - (1 + Co1/C1) V_X, the value that hold keeps. At tt the difference of
+the two sides lags by 37.77 ns, but each side's lag moves with its own
+current as 37.77 - 0.478 x + 0.0117 x^2 ns (x in uA), where the model's
+C_G / gm_eff(i) gives 36.49 - 0.253 x + 0.0175 x^2 ns. The gate alone lags
+by 28.5 ns, and the rest comes from X, which a gate's gm does not set. With
+the model's gm polynomials replaced by C_G over the transistors' side lag,
+its third harmonic moves to -76.12 dBc at tt and -69.20 dBc at ss_hot,
+within 0.65 dB of the transistors (hand runs of kh_model_tb on the model
+bench's parameter files of commit cf64f4f). The remaining gap at tt is
+therefore the shape of the tracking lag over the level, which
+tau(i) = C_G / gm_eff(i) does not carry. A time constant taken per side from
+the lag testbench would close it, and is a change of the model's form that
+is left for its own review.
+
+9.13 Miller-on step and equation (7)
+------------------------------------
+
+The model now takes the Miller-on differential gate step at +-4 uA,
+measured in the rig at the tight setting, as the line through those two
+points, and no longer adds the amplifier's input shift through K_X / C_M,
+whose dv_x came from the same hold phases. Equation (7) alone is printed
+against the measured step at every corner (model bench on commit cf64f4f,
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - fs_lv_cold
+   * - Miller-off step (uV)
+     - -412.1
+     - -393.0
+     - -468.4
+     - -481.2
+     - -331.8
+   * - Miller-on step, measured (uV)
+     - -3.03
+     - -2.45
+     - -10.46
+     - -9.94
+     - -2.36
+   * - equation (7) (uV)
+     - -5.18
+     - -4.24
+     - -5.18
+     - -8.82
+     - -3.95
+   * - equation (7) over measured
+     - 1.71
+     - 1.73
+     - 0.50
+     - 0.89
+     - 1.67
+   * - amplifier input shift in hold (uV)
+     - -0.15
+     - -0.36
+     - -8.20
+     - -3.27
+     - -0.58
+
+At ss_hot the equation gives half the measured step, outside the factor of
+two, and the bench prints the miss. Waveforms of the Miller-on hold at
+ss_hot (hand run of the injection deck with the gates, X and Y saved, tight
+setting) show the amplifier's input settling 7.5 uV below -Y / a_dm at
++4 uA and 8.8 uV above it at -4 uA by 400 ns after the clock falls, and
+staying there to the end of hold. The shift is a settled step that grows
+with the signal, not a drift, and equation (7), which takes the amplifier's
+input as a virtual ground, does not contain it. The model's attenuation from
+its own parameters is 83.4 at tt, against 73.1 in the atten testbench.
+
+9.14 Common-mode tail in hold
+-----------------------------
+
+A drift during hold is read as the difference of the gate steps 400 ns and
+500 ns after the clock falls. A first reading halfway through the hold
+(250 ns) fell on the kick that the input's steering gives A's gates when the
+next level is set, and on the differential loop's settling, which lasts to
+about 400 ns at ss_hot (same waveforms as section 9.13). Over the last
+100 ns the differential step moves by 0.2 uV at most, but the gates' common
+mode keeps moving. S1's
+opening lifts it by about 7 mV, and the CMFB loop brings it back through C3
+with a tail whose time constant is roughly 120 to 200 ns and which is still moving at the end of hold
+(1.2 mV at 250 ns and 0.32 mV at 500 ns at ss_hot, +4 uA). Through
+gm_p - gm_n that tail moves the held current at full scale by -1.78 nA/us at
+tt, -0.80 at ss_cold, -2.36 at ss_hot, -4.76 at ff_hot and -2.26 at
+fs_lv_cold over the last 100 ns (model bench, commit cf64f4f). Over the
+rig's hold of about 496 ns that is 0.4 to 2.5 nA at the worst level, above
+0.1 nA at every corner, so the model carries the rate and a hold longer
+than the rig's moves its output by it. The tail decays, so a linear rate
+overstates the movement of a much longer hold: at ss_hot the common mode
+left at the end of hold, about 0.3 mV, is worth at most 0.45 nA through the
+gm difference at full scale.
+
+9.15 Checks of the model that can fail
+--------------------------------------
+
+The agreement row could not fail, since an ideal straight line scored
+0.33 nA against a bound of 2 nA. The bench now prints model.agree_ratio,
+the agreement over the ideal line's score at the same 17 levels, which a
+project row holds at 0.8 or less at tt. It reads 0.614 (0.2041 over
+0.3324 nA). The tests give a straight line a ratio of 1 and a model with
+its deviations negated a ratio of 2, and both fail the bound. No planted
+fault moved a figure of the model either. The model now prints its own
+attenuation, its Miller-off full-scale error over the sum of the magnitudes
+of its Miller-on parts, which a project row holds at 10 or more at tt. With
+the CMFB sensing Y, S1's common-mode charge stays on the gates, the model's
+common-mode part rises to 9.82 nA and its attenuation falls to 1.03
+(``signoff sim`` of the model bench at tt on a copy of commit cf64f4f
+patched with cmfb_senses_y), so a second entry of that fault is aimed at the
+row. Its agreement improves to 0.114 nA with the fault, because the model
+then follows the faulty circuit, which the agreement row cannot tell apart.

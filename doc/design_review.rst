@@ -12,8 +12,10 @@ showed, its severity, the fix or the reason for none, and the run of this
 project that covers it. DR1 to DR8 come from the first review. DR9 comes
 from a second reading of the plan and the specification, and was then
 checked by simulation. DR10 to DR18 come from the review of the first whole
-circuit and of the revised plan, and DR19 to DR25 from the review of the
-landed cell with its drawn core, its model and its datasheet.
+circuit and of the revised plan, DR19 to DR25 from the review of the
+landed cell with its drawn core, its model and its datasheet, and DR32 to
+DR37 from the review of the resolved figures and the tracking model. DR26
+to DR31 belong to the plan of the pipeline stage, which is not built yet.
 
 1. Findings
 ===========
@@ -245,3 +247,66 @@ The table lists every finding that held for the plan.
        and ``make model-params`` copies one parameter file a corner into
        model/params.
      - noise at tt and the tests, in CI
+   * - DR32
+     - Nothing outside the core carries a wire load, and 0.5 fF from an
+       output to its own side's X took the attenuation at tt to 10.2, and
+       0.6 fF to the other side's X to 7.5.
+     - serious
+     - ``make atten-coupling`` runs atten at tt with 0.25 fF from each
+       output to its own X and to the other X: 20.98 and 15.69, so the
+       core's X routing stays. The whole cell keeps X apart from drains,
+       outputs, inputs and clocks, and its configuration will judge atten
+       on its extraction. The README and the datasheet name the nets that
+       stay ideal until then (design notes, section 4.9).
+     - ``make atten-coupling``, recorded
+   * - DR33
+     - The model ended its sampling window at S1's opening, where the
+       Miller-on cell samples at S3's opening, and the design notes put the
+       H3 gap at tt down to a time constant 24 % too long.
+     - moderate
+     - The window runs from S1 closing to S3 opening, both measured in the
+       rig at every corner and written to the parameter file. The note is
+       withdrawn. The H3 gap stays 3.24 dB at tt and 1.14 dB at ss_hot, and
+       the lag testbench shows that it is the shape of each side's lag over
+       the level, which C_G / gm_eff(i) does not carry (design notes,
+       sections 9.10 and 9.12).
+     - model bench at every corner, in CI, ``make sine`` and ``make lag``
+   * - DR34
+     - The Miller-on check compared the measurement with itself through the
+       input shift read in the same hold, and equation (7) alone missed the
+       measured step at ss_hot by a factor of 2.02.
+     - serious
+     - The model carries the measured Miller-on steps at +-4 uA. Equation
+       (7) alone is printed against them at every corner, and its miss at
+       ss_hot (0.496) is printed by the bench and recorded in the
+       datasheet. Read at two hold lengths, the input shift is a settled
+       step, and the drift found is the common-mode tail of the CMFB loop,
+       which the model carries as a rate (design notes, sections 9.13 and
+       9.14).
+     - model bench at every corner, in CI
+   * - DR35
+     - The agreement row could not fail, and no planted fault moved a
+       figure of the model.
+     - serious
+     - model.agree_ratio (0.614 at tt) is held at 0.8 or less by a project
+       row, and its tests fail a straight line and a negated model. The
+       model's own attenuation (83.4 at tt) is held at 10 or more, and
+       cmfb_senses_y has a second entry aimed at it, which takes it to 1.03
+       (design notes, section 9.15).
+     - model bench at tt and its planted fault, in CI, and the tests
+   * - DR36
+     - The lock named the noise attempts as sentences, which signoff reads
+       as files, so the row was never judged.
+     - moderate
+     - doc/records/noise_attempt_1.txt to _3.txt give each attempt's change,
+       commit, command and printed lines, each rerun on its own commit.
+     - noise at tt, in CI
+   * - DR37
+     - At fast PMOS, slow NMOS and 1.62 V the gain with mismatch falls below
+       0.995, because vbpc does not track the source's lvt cascode.
+     - serious
+     - fs_lv_cold is the lock's fifth corner and gain_mismatch holds eight
+       samples there. It reads 0.99313 and stays pending until the cascode
+       bias tracks its device, the first gain attempt before the sources are
+       drawn (design notes, section 7).
+     - lin at fs_lv_cold with eight samples, in CI

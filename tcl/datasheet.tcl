@@ -10,7 +10,8 @@ if {[llength $argv] != 3} {
     exit 2
 }
 lassign $argv run core sine
-set corners {tt ss_cold ss_hot ff_hot}
+set corners {tt ss_cold ss_hot ff_hot fs_lv_cold}
+set coreCorners {tt ss_cold ss_hot ff_hot}
 
 # ------------------------------------------------------------------------------
 # Readers
@@ -170,6 +171,7 @@ set labels {
     power       "Supply power (uW)"
     function_tt "Two-cell function from a ramp, tt alone (nA)"
     function    "Two-cell function from a ramp (nA)"
+    gain_mismatch "Current gain with mismatch, mean less three sigma of 8 samples"
     model_agree "Model against transistors (nA)"
     offset      "Offset sigma, 20 samples (nA)"
     sfdr        "Model SFDR near Nyquist (dB)"
@@ -207,7 +209,11 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
         acq {
             set line [list "$label, kh_core configuration" [limitText $row]]
             foreach corner $corners {
-                lappend line [rounded [dict get $coreValues acq $corner]]
+                if {$corner in $coreCorners} {
+                    lappend line [rounded [dict get $coreValues acq $corner]]
+                } else {
+                    lappend line ""
+                }
             }
             lappend line extracted
             lappend table $line
@@ -236,22 +242,29 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
                 set sum [expr {$sum + [figure $folder ioff_na]}]
             }
             lappend table [list "Offset mean, 20 samples (nA)" "" \
-                [rounded [expr {$sum / [llength $samples]}]] "" "" "" extracted]
+                [rounded [expr {$sum / [llength $samples]}]] "" "" "" "" extracted]
         }
     }
 }
 
-# The model's own error over 1025 levels, which no row judges
-set line [list "Model signal-dependent error, 1025 levels (nA)" ""]
-foreach corner $corners {
-    lappend line [rounded [figure [file join $run spec model $corner] sig_err_na]]
+# The model's own figures, two of them rows of the project at tt
+foreach {name label limit} {
+    sig_err_na  "Model signal-dependent error, 1025 levels (nA)" ""
+    agree_ratio "Model agreement over the ideal line's score, project row" "0.8 max"
+    atten_ratio "Model attenuation from its parameters (project row at tt)" "10 min"
+} {
+    set line [list $label $limit]
+    foreach corner $corners {
+        set values [figures [file join $run spec model $corner]]
+        lappend line [expr {[dict exists $values $name] ? [rounded [dict get $values $name]] : ""}]
+    }
+    lappend line [expr {$name eq "agree_ratio" ? "model and extracted" : "model"}]
+    lappend table $line
 }
-lappend line model
-lappend table $line
 
 writeTable [file join $root doc characteristics.rst] "" \
     "The table gives each row at every corner where it runs, from run folders [file tail $run] and [file tail $core]." \
-    {Row Limit tt ss_cold ss_hot ff_hot Netlist} $table
+    {Row Limit tt ss_cold ss_hot ff_hot fs_lv_cold Netlist} $table
 
 # ------------------------------------------------------------------------------
 # Injection attenuation at tt
@@ -301,7 +314,7 @@ lappend timing $line
 
 writeTable [file join $root doc timing.rst] "" \
     "The phase generator's events and the power-up time follow at each corner, from run folder [file tail $run] (phase and func testbenches, extracted core)." \
-    {Event tt ss_cold ss_hot ff_hot} $timing
+    {Event tt ss_cold ss_hot ff_hot fs_lv_cold} $timing
 
 # ------------------------------------------------------------------------------
 # Sine, transistors against the model
@@ -336,7 +349,10 @@ set parameters {}
 foreach {name label} {
     tau_ns      "sampling time constant tau, from a step (ns)"
     c_g_ff      "gate capacitance while sampling, C_G (fF)"
-    sample_ns   "sampling window (ns)"
+    s1_close_ns "S1 closes after the rising edge (ns)"
+    s3_open_ns  "S3 opens after the falling edge (ns)"
+    sample_ns   "sampling window, S1 closing to S3 opening (ns)"
+    hold_ns     "rig's hold, S3 opening to the reading (ns)"
     a_dm        "amplifier gain in hold, X to Y"
     c1_ff       "C1 (fF)"
     c3_ff       "C3 (fF)"
@@ -344,13 +360,14 @@ foreach {name label} {
     co1_ff      "X to ground, Co1 (fF)"
     co2_ff      "X to Y, Co2 (fF)"
     c_m_pf      "hold capacitance C_M, equation (7) (pF)"
-    attenuation "C_M over the Miller-off capacitance"
+    c_m_over_c_off "C_M over the Miller-off capacitance"
     step_off_uv "Miller-off gate step at full scale (uV)"
-    step_on_uv  "Miller-on gate step at full scale, measured (uV)"
-    step_on_eq7_uv "the same from equation (7) (uV)"
+    step_on_uv  "Miller-on gate step at full scale, measured and carried (uV)"
+    step_on_eq7_uv "the same from equation (7) alone (uV)"
+    eq7_ratio   "equation (7) over measured"
     input_shift_uv "amplifier input shift in hold at full scale (uV)"
-    step_on_model_uv "Miller-on gate step of the model (uV)"
-    step_ratio  "model over measured"
+    drift_on_na_us "drift of the held current in hold, Miller on, full scale (nA/us)"
+    drift_off_na_us "the same, Miller off (nA/us)"
     gain        "model gain"
     sig_err_off_na "model error with Miller off (nA)"
 } {
@@ -362,7 +379,7 @@ foreach {name label} {
 }
 writeTable [file join $root doc model_parameters.rst] "" \
     "The parameters fitted at each corner follow, from run folder [file tail $run] (model bench, extracted core)." \
-    {Parameter tt ss_cold ss_hot ff_hot} $parameters
+    {Parameter tt ss_cold ss_hot ff_hot fs_lv_cold} $parameters
 
 # ------------------------------------------------------------------------------
 # Noise parts

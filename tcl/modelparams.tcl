@@ -29,8 +29,8 @@ foreach corner $corners {
     if {![regexp -line "^corner\\s+$corner\$" [join $lines "\n"]]} {
         error "modelparams: $path is not of corner $corner"
     }
-    set note "# Written by tcl/model.tcl in the sign-off run of commit $commit and copied\
-        by make model-params. Do not edit."
+    set note "# Written by tcl/model.tcl in run folder [file tail [file normalize $run]] on commit\
+        $commit and copied by make model-params. Do not edit."
     dict set texts $corner [join [linsert $lines 1 $note] "\n"]
 }
 

@@ -4,8 +4,8 @@
 
 namespace eval plots {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable corners {tt ss_cold ss_hot ff_hot}
-    variable colors  {tt "#000000" ss_cold "#1f5fbf" ss_hot "#c0392b" ff_hot "#d98200"}
+    variable corners {tt ss_cold ss_hot ff_hot fs_lv_cold}
+    variable colors  {tt "#000000" ss_cold "#1f5fbf" ss_hot "#c0392b" ff_hot "#d98200" fs_lv_cold "#2e8b57"}
     variable names   {held_error acquisition noise model_sine}
     variable rate    1e6
     variable build   [file join $root build plots]
@@ -154,7 +154,7 @@ set xtics 1
 set key bottom left
 plot [join $commands {, }]"
 
-    return "Held-current error at tt, ss_cold, ss_hot and ff_hot, as each corner's\
+    return "Held-current error at tt, ss_cold, ss_hot, ff_hot and fs_lv_cold, as each corner's\
         deviation from its own least-squares line over the 17 levels of the lin bench.\
         [origin lin $folders]"
 }
@@ -205,7 +205,7 @@ set arrow 1 from graph 0, first 8 to graph 1, first 8 nohead dt 2 lw 1.5 lc rgb 
 set label 1 '8 nA' at graph 0.02, first 11 textcolor rgb '#606060'
 plot [join $commands {, }]"
 
-    return "Acquisition in operation at tt, ss_cold, ss_hot and ff_hot: the cell held -4 uA\
+    return "Acquisition in operation at tt, ss_cold, ss_hot, ff_hot and fs_lv_cold: the cell held -4 uA\
         and samples +4 uA. The curves give the magnitude of the memory current's error\
         against its value at the end of the 2 us sampling phase, from the instant S1\
         closes. The legend gives the time to stay within 8 nA.\
