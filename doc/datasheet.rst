@@ -107,7 +107,7 @@ The pins of kh_cell are listed below. Currents are positive into the pin.
 =======================
 
 The cell is specified under the following conditions. The figures of
-section 4 hold at the four corners named there.
+section 4 hold at the five corners named there.
 
 .. list-table::
    :header-rows: 1
@@ -129,16 +129,20 @@ section 4 hold at the four corners named there.
      - a second identical cell
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
-ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and
-C).
+ss_hot (1.62 V, 125 C, high R and C), ff_hot (1.98 V, 125 C, low R and C)
+and fs_lv_cold (fast PMOS, slow NMOS, 1.62 V, -40 C, high R and C), where
+the source's cascode has the least margin and the gain spreads most with
+mismatch.
 
 4. Electrical characteristics
 =============================
 
 Every transistor-level figure is taken with the extracted kh_core inside
 two whole cells, the other blocks being xschem netlists with junction areas.
-The run is the whole of ``bash .ci/run`` on commit e3ac9cc, planted faults
-included. Four of the five leaves are schematics, so the signoff report
+The nets between the blocks (dp, dn, xp, xn, yp, yn, the clocks and the
+bias nets) are ideal wires until the whole cell is drawn. The run is the
+whole of ``bash .ci/run`` on commit 0250337, planted faults included. Four
+of the five leaves are schematics, so the signoff report
 labels the rows of the kernelhold configuration "met on the schematic",
 while its notes and each deck's cells show kh_core taken from its
 extraction. The kh_core configuration labels the same acq figures "layout".
@@ -162,13 +166,20 @@ partly cancel.
 
 .. include:: attenuation.rst
 
+X is a virtual ground in hold, so a small coupling from an output to X
+moves the Miller-on error. With 0.25 fF from each output to its own side's
+X the ratio reads 20.98, and with 0.25 fF to the other side's X 15.69
+(``make atten-coupling`` with the netlists of commit cf64f4f, extracted
+core), against 73.1 without. Both hold the limit of 10, and the whole cell's
+layout keeps X apart from the outputs, drains, inputs and clocks.
+
 The held-current error against input at every corner is plotted below. Each
 curve is the corner's deviation from its own best-fit line.
 
 .. image:: held_error.png
 
 Acquisition is measured as in operation: the cell held -4 uA and samples
-+4 uA, timed from the instant S1 closes, which is 17 to 29 ns after the
++4 uA, timed from the instant S1 closes, which is 17 to 31 ns after the
 clock edge. It is plotted below at every corner, as the distance of the
 memory current from its value at the end of a 2 us sampling phase.
 
@@ -214,19 +225,27 @@ The spectra of the three parts are plotted below.
 
 model/kh_model.sv is a real-number SystemVerilog model of the cell for the
 chip's simulations in Verilator (class kh_cell in package kh_model).
-``track(i_in, dt)`` follows the input over the sampling window, each side
-with its own time constant C_G / gm_eff at its present current, and
-``hold()`` returns the held current in nA. The hold adds the differential
-injection gm_eff dq / (2 C_M), with C_M from equation (7) of Bernal,
-Cousineau and Lescure, "A Fully Differential CMOS Current Memory Cell for
-Space-Embedded Analog-to-Digital Converters" (IEEE Trans. Instrumentation
-and Measurement, section IV.B), the gate step of the amplifier's input
-shift in hold through the same charge balance, the common-mode term
-(gm_p - gm_n) dv_cm, and the held gain of the drain resistance. The journal
-has withdrawn that article, so the model uses its equation and cites the
-technique to Wu, Cheng and Cho (section 1). The equation's A_d / 2 is taken
-as the measured gain from a gate's X to its own Y, which a hold run's gate
-capacitance at 1 kHz confirms (design notes, section 9.8).
+``track(i_in, dt)`` follows the input over the sampling window, which runs
+from S1 closing to S3 opening because the Miller-on cell samples when S3
+opens, each side with its own time constant C_G / gm_eff at its present
+current. ``hold()`` returns the held current in nA at the instant the next
+cell reads it, and ``held_at(t)`` the same after a hold of t ns from S3
+opening. The hold adds the differential gate step, the common-mode term
+(gm_p - gm_n) dv_cm and the held gain of the drain resistance. With Miller
+off the differential step is gm_eff dq / (2 C_off). With Miller on it is the
+step that the two-cell rig measures at +-4 uA, taken as the line through
+those two points. The held current then drifts at the rate that the rig
+measures over the last 100 ns of its hold, so a hold longer than the rig's
+moves it.
+
+Equation (7) of Bernal, Cousineau and Lescure, "A Fully Differential CMOS
+Current Memory Cell for Space-Embedded Analog-to-Digital Converters" (IEEE
+Trans. Instrumentation and Measurement, section IV.B), gives the Miller-on
+hold capacitance C_M, which the bench prints against the measured step at
+every corner. The journal has withdrawn that article, so the project cites
+the technique to Wu, Cheng and Cho (section 1). The equation's A_d / 2 is
+taken as the measured gain from a gate's X to its own Y, which a hold run's
+gate capacitance at 1 kHz confirms (design notes, section 9.8).
 
 model/kh_cell_real.sv wraps the class in a module with real ports for a
 chip's simulation.
@@ -242,13 +261,15 @@ chip's simulation.
      - high while the cell samples
    * - men
      - input
-     - Miller enable, read at each falling edge of clk
+     - Miller enable, read at each hold
    * - i_in
      - input, real
      - differential input current (A)
    * - i_out
      - output, real
-     - held current while clk is low, 0 while it is high (A)
+     - held current from S3 opening after the falling edge of clk until S1
+       closes after the rising edge, following the drift while it holds,
+       and 0 otherwise (A)
    * - PARAMS
      - parameter
      - path of the corner's parameter file
@@ -263,42 +284,65 @@ The model bench (tcl/model.tcl) makes the parameters at each corner from
 block runs of the cell's own netlists: gm of each side from a DC sweep while
 sampling, C_G from a -4 to +4 uA step's time constant, the held gain from a
 DC sweep in hold with the gates forced to their sampled voltages, C1, C3,
-Cg, Co1 and Co2 from AC injection at the gates, X and Y in hold, the
-amplifier gain from an AC run in hold, and from the two-cell rig in its
-periodic state S1's charge dq, the common-mode gate steps and the
-amplifier's input shift in hold. The bench fails where the Miller-on gate
-step that the model predicts departs from the one measured in the rig by
-more than a factor of two. The fitted values follow.
+Cg, Co1 and Co2 from AC injection at the gates, X and Y in hold, and the
+amplifier gain from an AC run in hold. The two-cell rig in its periodic
+state gives the instants of S1 closing and S3 opening, S1's charge dq with
+Miller off, the Miller-on steps at +-4 uA at the tight setting of the
+attenuation row, the common-mode gate steps, and the drift between 400 and
+500 ns after the clock falls. The fitted values follow.
 
 .. include:: model_parameters.rst
+
+Equation (7) alone lands within a factor of two of the measured Miller-on
+step at every corner but ss_hot, where it gives 0.496 of it. There the
+amplifier's input settles about 8 uV from its virtual ground in hold, in
+proportion to the signal, which the equation takes as zero (design notes,
+section 9.13). The model carries the measured step, so this miss does not
+enter its output.
+
+The drift comes from the CMFB loop. S1's opening lifts the gates' common
+mode by several millivolts, and the loop returns it through C3 with a tail
+that is still moving when the rig reads the held current, so gm_p - gm_n
+turns it into a drift of the held current that grows with the signal. The
+full-scale rates of the parameter table are taken over the last 100 ns of
+the rig's hold. The tail decays, so a linear rate overstates the movement
+of a much longer hold, such as a pipeline stage's: the common mode left at
+the end of the rig's hold is worth at most 0.45 nA at full scale at ss_hot
+(design notes, section 9.14).
 
 The model then runs 1025 levels from -4 to +4 uA and a 4096-point coherent
 full-scale sine of 489.99 kHz at 1 MS/s. At tt the bench also runs its own
 17-level transistor sweep, as the lin testbench does, and compares the two
 sets of deviations from their best-fit lines point by point (model
-agreement in section 4). At tt the model agrees within 0.20 nA,
-where an ideal straight line scores 0.33 nA, so the model carries part
-of the transistors' bow but not all of it. Its gain is 0.00073 above the
+agreement in section 4). At tt the model agrees within 0.20 nA, where an
+ideal straight line scores 0.33 nA, a ratio of 0.61, which a row
+of the project holds at 0.8 or less. Its gain is 0.00075 above the
 transistors', most of which is the 50 MOhm of the testbench's input source,
-0.064 % of the input at 31 uS, which the model does not have.
+0.064 % of the input at 31 uS, which the model does not have. The model's
+own attenuation, its Miller-off full-scale error over the sum of the
+magnitudes of its Miller-on parts, is 83.4 at tt, and a row of the
+project holds it at 10 or more, so that a circuit slip in the CMFB moves a
+figure of the model.
 
 The model's spectrum is compared below with the transistors' at the same
 frequency and length.
 
 .. include:: sine.rst
 
-The transistor sine is ``make sine`` on commit 6949c41, whose circuits are
+The transistor sine is ``make sine`` on commit 8d6d225, whose circuits are
 those of the run of section 4. Its largest spur is the third harmonic at
 both corners, and its H2 lies below what the transient resolves (about
--110 dBc). The model's largest spur lands within 1.2 dB of the transistors'
-at ss_hot and 3.3 dB above it at tt, which misses the 3 dB that the model
-aims at. The model takes its time constant from a -4 to +4 uA step, whose
-tail a slow pole of the sampling network sets, while a sine's lag through
-the transistors is about 24 % shorter (28.9 against 37.8 ns at tt), so the
-model's signal-dependent lag and its third harmonic come out larger
-(design notes, section 9.10). A time constant fitted to the sine's lag
-would bring the two together, at the cost of the step's settling that the
-model now takes from the step.
+-110 dBc). The model's third harmonic lies 3.24 dB above the transistors'
+at tt and 1.14 dB at ss_hot, against an aim of 2 dB. The lag testbench
+(``make lag``) shows why. The value that hold keeps, V_G - (1 + Co1/C1) V_X,
+lags the input at 484 kHz by 37.77 ns at tt, as the model's step time
+constant does, but each side's lag moves with its current as
+37.77 - 0.478 x + 0.0117 x^2 ns (x in uA), where C_G / gm_eff gives
+36.49 - 0.253 x + 0.0175 x^2 ns. About a quarter of the lag comes from X,
+which the gate's gm does not set. With each side's time constant taken from
+that lag, the model's third harmonic moves to -76.12 dBc at tt and
+-69.20 dBc at ss_hot, within 0.65 dB of the transistors (design notes,
+section 9.12).
 
 The model's 4096-point sine spectrum at tt is plotted below.
 
@@ -336,10 +380,20 @@ part through the next cell's sampling bandwidth, and acquisition at ss_hot
 bounds that bandwidth, so this topology floors near 7 nA. A lower figure
 needs a narrower sampling bandwidth late in the sampling phase or a time
 constant that tracks the MIM capacitors across corners (design notes,
-section 6). The lock marks the row out of reach, and it stays on the
+section 6). The records of the three attempts are in doc/records, each rerun
+on its own commit. The lock marks the row out of reach, and it stays on the
 pending list with its best figure.
 
+The gain with mismatch at fs_lv_cold misses 0.995. Eight fixed-seed samples
+give a mean less three sigma of 0.99313, because the source's
+pfet_01v8_lvt cascode keeps only 0.104 V against a saturation voltage of
+0.085 V there and vbpc does not track that device. The row stays pending
+until the cascode bias follows its own device.
+
 The project's stretch row for a 10-bit pipeline stage, a gain of 0.9987 or
-more, is not met at any corner (0.9971 at ss_hot to 0.9983 at tt), and it
-gates nothing. The model's largest spur at tt lies 3.3 dB above the
-transistors', outside the 3 dB that the model aims at (section 7).
+more, is not met at any corner (0.99557 at fs_lv_cold to 0.99830 at
+tt), and it gates nothing. The
+model's third harmonic at tt lies 3.24 dB above the transistors', outside
+the 2 dB that the model aims at, for the reason given in section 7.
+Equation (7) misses the measured Miller-on step at ss_hot by a factor of two
+(section 7), which the model does not use for its output.

@@ -1156,7 +1156,8 @@ Co2)), about 1.1 dv_x. The bench measures dv_x on X and Y in the same hold
 phases, and the model adds that term with Miller on. The remaining gap at
 tt and ss_cold is the 7 aF that still couples dp and the outputs to X. The
 shift's cause inside the amplifier has not been found, and ss_cold stands
-within 5 % of the check's bound.
+within 5 % of the check's bound. The model no longer adds the shift, and
+section 9.13 replaces this check.
 
 9.10 Tracking and the sine spectrum (withdrawn)
 -----------------------------------------------

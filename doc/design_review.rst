@@ -207,7 +207,7 @@ The table lists every finding that held for the plan.
        tau = C_G / gm at its present current. ``make sine`` runs a 64-point
        transistor sine at tt and ss_hot, and the datasheet sets H2, H3 and
        the largest spur beside the model's at the same frequency and length
-       (design notes, section 9.10).
+       (design notes, sections 9.10 and 9.12).
      - model bench at every corner, in CI, and ``make sine``
    * - DR22
      - model.agree_na alone cannot tell a model from none: an ideal

@@ -66,9 +66,16 @@ proc values {folder} {
         }
         set where [string trim $where \"]
         regsub {,.*} $where "" where
-        if {$value ne ""} {
-            dict set result $row $where $value
+
+        # A three-sigma row gives the mean less and plus three sigma.
+        if {$value eq ""} {
+            continue
         }
+        set previous {}
+        if {[dict exists $result $row $where]} {
+            set previous [dict get $result $row $where]
+        }
+        dict set result $row $where [linsert $previous end $value]
     }
     return $result
 }
@@ -121,7 +128,7 @@ proc rounded {value} {
 
 # Gains near 1 need their fourth decimal and more.
 proc shown {name value} {
-    if {$name eq "gain"} {
+    if {$name in {gain gain_mismatch gain_stage}} {
         return [format %.5f $value]
     }
     return [rounded $value]
@@ -171,7 +178,7 @@ set labels {
     power       "Supply power (uW)"
     function_tt "Two-cell function from a ramp, tt alone (nA)"
     function    "Two-cell function from a ramp (nA)"
-    gain_mismatch "Current gain with mismatch, mean less three sigma of 8 samples"
+    gain_mismatch "Current gain with mismatch, mean less and plus three sigma, 8 samples"
     model_agree "Model against transistors (nA)"
     offset      "Offset sigma, 20 samples (nA)"
     sfdr        "Model SFDR near Nyquist (dB)"
@@ -194,7 +201,8 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
     set measured 0
     foreach corner $corners {
         if {[dict exists $rowValues $name $corner]} {
-            lappend line [shown $name [dict get $rowValues $name $corner]]
+            set shownValues [lmap value [dict get $rowValues $name $corner] {shown $name $value}]
+            lappend line [join $shownValues " to "]
             incr measured
         } else {
             lappend line ""
@@ -210,7 +218,7 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
             set line [list "$label, kh_core configuration" [limitText $row]]
             foreach corner $corners {
                 if {$corner in $coreCorners} {
-                    lappend line [rounded [dict get $coreValues acq $corner]]
+                    lappend line [rounded [lindex [dict get $coreValues acq $corner] 0]]
                 } else {
                     lappend line ""
                 }
@@ -227,7 +235,7 @@ foreach row [limits [file join $root signoff kernelhold.limits.toml]] {
         gain {
             set line [list "Current gain for a 10-bit pipeline stage, stretch" "0.9987 to 1.0013"]
             foreach corner $corners {
-                lappend line [shown gain [dict get $rowValues gain_stage $corner]]
+                lappend line [shown gain [lindex [dict get $rowValues gain_stage $corner] 0]]
             }
             lappend line extracted
             lappend table $line

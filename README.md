@@ -24,9 +24,13 @@ charge. The static pin men turns the Miller effect off (S3 stays closed).
 
 The memory core (kh_core) is drawn in Magic and every row is judged with its
 extraction inside the whole cell. The other four leaves (kh_src, kh_ota,
-kh_bias, kh_phase) are still xschem netlists with junction areas and
-estimated wire loads, so signoff's label "met on the schematic" is true of
-them, while its notes and each deck's cells show kh_core extracted.
+kh_bias, kh_phase) are still xschem netlists with junction areas, so
+signoff's label "met on the schematic" is true of them, while its notes and
+each deck's cells show kh_core extracted. The nets between the blocks (dp
+and dn from kh_src, xp, xn, yp and yn to kh_ota, the four clocks from
+kh_phase and the bias nets from kh_bias) are ideal wires in
+spice/kh_cell.spice until the whole cell is drawn. Section 2.1 gives the
+attenuation's margin to coupling on them.
 
 ## 1. Block diagram
 
@@ -61,48 +65,57 @@ inp o--------+                       +-------o inn
 ## 2. Results
 
 The table gives every row of the specification at every corner where it
-runs, from the whole of `bash .ci/run` on commit e3ac9cc in a fresh clone. Every transistor-level figure is from the extracted
-core inside two whole cells, the other blocks being xschem netlists. The pm
-and noise figures are static analyses of one cell loaded by a replica
-(benches/static.spice): their switch gates are ideal DC levels, and a 1 TH
-inductor closes X to Y for the operating point only. Every other figure is
-taken inside two whole cells. The model rows come from the model bench in
-the same run. The noise figure is an estimate from .noise and kT/C, not a
-periodic noise analysis. The datasheet (doc/datasheet.rst) gives the same
-figures with the timing, the attenuation's parts, the noise parts, the
-model's parameters, the sine spectra and the plots.
+runs, from the whole of `bash .ci/run` on commit 0250337 in a fresh clone.
+Every transistor-level figure is from the extracted core inside two whole
+cells, the other blocks being xschem netlists. The pm and noise figures are
+static analyses of one cell loaded by a replica (benches/static.spice):
+their switch gates are ideal DC levels, and a 1 TH inductor closes X to Y
+for the operating point only. Every other figure is taken inside two whole
+cells. The model rows come from the model bench in the same run. The noise
+figure is an estimate from .noise and kT/C, not a periodic noise analysis.
+The datasheet (doc/datasheet.rst) gives the same figures with the timing,
+the attenuation's parts, the noise parts, the model's parameters, the sine
+spectra and the plots.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench | Netlist |
-|---|---|---|---|---|---|---|---|
-| Signal-dependent error (nA) | 6 max | 0.33 | 0.44 | 0.96 | 0.87 | lin | extracted core |
-| Injection attenuation, held current | 10 min | 73.1 (see 2.1) |  |  |  | atten | extracted core |
-| Acquisition in operation, from S1 closing (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | acq | extracted core |
-| The same, kh_core configuration (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | acq | extracted core |
-| Acquisition from the clock edge (ns) | printed | 258.5 | 293.9 | 347.4 | 235.3 | acq | extracted core |
-| Current gain | 0.995 to 1.005 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | lin | extracted core |
-| Gain for a 10-bit stage, stretch of the project | 0.9987 to 1.0013 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | lin | extracted core |
-| Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | pm | extracted core, static |
-| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.9 | pm | extracted core, static |
-| Sampling phase margin (deg) | 45 min | 82.0 | 79.1 | 82.9 | 84.4 | pm | extracted core, static |
-| Held-current noise, estimate (nA rms) | 5 max | 7.15 (unmet, out of reach) |  |  |  | noise | extracted core, static |
-| Supply power (uW) | 120 max | 91.2 |  |  |  | power | extracted core |
-| Two-cell function from a ramp (nA) | 80 max | 11.2 | 14.2 | 21.7 | 15.3 | func | extracted core |
-| Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples, mean -0.02) |  |  |  | offset | extracted core |
-| Model agreement (nA) | 2 max | 0.20 (ideal line 0.33) |  |  |  | model | model and extracted core |
-| Model SFDR, stretch (dB) | 62 min | 73.44 | 74.36 | 67.96 | 68.98 | model | model |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_lv_cold | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Signal-dependent error (nA) | 6 max | 0.33 | 0.44 | 0.96 | 0.87 | 1.39 | lin | extracted core |
+| Injection attenuation, held current | 10 min | 73.1 (see 2.1) |  |  |  |  | atten | extracted core |
+| Acquisition in operation, from S1 closing (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | 285.1 | acq | extracted core |
+| The same, kh_core configuration (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 |  | acq | extracted core |
+| Acquisition from the clock edge (ns) | printed | 258.5 | 293.9 | 347.4 | 235.3 | 302.1 | acq | extracted core |
+| Current gain | 0.995 to 1.005 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | 0.9956 | lin | extracted core |
+| Gain with mismatch, mean -+ 3 sigma of 8 samples | 0.995 to 1.005 |  |  |  |  | 0.9931 to 0.9980 (unmet, pending) | lin | extracted core |
+| Gain for a 10-bit stage, stretch of the project | 0.9987 to 1.0013 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | 0.9956 | lin | extracted core |
+| Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | 78.0 | pm | extracted core, static |
+| CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.9 | 84.8 | pm | extracted core, static |
+| Sampling phase margin (deg) | 45 min | 82.0 | 79.1 | 82.9 | 84.4 | 80.0 | pm | extracted core, static |
+| Held-current noise, estimate (nA rms) | 5 max | 7.15 (unmet, out of reach) |  |  |  |  | noise | extracted core, static |
+| Supply power (uW) | 120 max | 91.2 |  |  |  |  | power | extracted core |
+| Two-cell function from a ramp (nA) | 80 max | 11.2 | 14.2 | 21.7 | 15.3 | 37.0 | func | extracted core |
+| Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples, mean -0.02) |  |  |  |  | offset | extracted core |
+| Model agreement (nA) | 2 max | 0.20 (ideal line 0.33) |  |  |  |  | model | model and extracted core |
+| Model agreement over the ideal line, project row | 0.8 max | 0.61 |  |  |  |  | model | model and extracted core |
+| Model attenuation, project row at tt | 10 min | 83.4 | 29.0 | 28.5 | 13.4 | 26.4 | model | model |
+| Model SFDR, stretch (dB) | 62 min | 73.45 | 74.37 | 67.98 | 69.00 | 72.23 | model | model |
 
 The project's own rows on the phase generator hold at every corner in the
 same run, read in the two-cell rig with the extracted core. kh_core passes
-DRC and LVS, and all four planted faults are caught: the layout's C2 columns
-on the p side's nets (LVS), the CMFB sensing Y (atten), the source resistors
-ten times short (power) and the early switches driven from the end of the
-delay chain (phase_early).
+DRC and LVS, and all five fault entries are caught: the layout's C2
+columns on the p side's nets (LVS), the CMFB sensing Y (atten, and the
+model's attenuation, which falls to 1.03), the source resistors ten times
+short (power) and the early switches driven from the end of the delay chain
+(phase_early).
 
 Noise stays open after three recorded attempts (8.45, 7.43 and 7.06 nA),
-and with C1 and Co1 measured in the bench's own run it reads 7.15 nA.
-The lock marks it out of reach, and the design notes (section 6) give the
-analysis. The crossed corners and five mismatch samples are recorded in
-the design notes, section 7, on the netlists of their time.
+and with C1 and Co1 measured in the bench's own run it reads 7.15 nA. The
+lock marks it out of reach, signoff reads the three records in doc/records,
+and the design notes (section 6) give the analysis. The gain with mismatch
+at fs_lv_cold reads 0.99313 against 0.995, because the source's lvt
+cascode keeps only 0.104 V against its saturation voltage there and vbpc
+does not track it. It stays pending until the cascode bias does. The
+crossed corners and five mismatch samples are recorded in the design
+notes, section 7, on the netlists of their time.
 
 ### 2.1 Injection attenuation
 
@@ -116,16 +129,26 @@ E_on as the sum of its parts' magnitudes (S3's and S1's common-mode steps
 through gm_p - gm_n, and the differential step), so parts that cancel at
 one corner cannot inflate it. The signed sum gives a ratio of about 154.
 
+X is a virtual ground in hold, so coupling from an output to X counts. With
+0.25 fF from each output to its own side's X the ratio reads 20.98, and
+with 0.25 fF to the other side's X 15.69 (`make atten-coupling` with the
+netlists of commit cf64f4f), both above 10.
+
 ### 2.2 Model
 
-The model tracks the input on each side with a time constant that follows
-the side's current, adds the injection of equation (7) with the amplifier's
-measured input shift in hold, and the common-mode term. At tt its
-deviations agree with the transistors' within 0.20 nA, where an ideal
-straight line scores 0.33 nA, and its gain is 0.00073 above the
-transistors', most of which is the 50 MOhm of the testbench's input source
-that the model does not have. The sine spectra of the model and the
-transistors at 484.375 kHz are compared in the datasheet, section 7.
+The model tracks the input on each side from S1 closing to S3 opening, the
+instant at which the Miller-on cell samples, with a time constant that
+follows the side's current. Both instants are measured in the two-cell rig
+at every corner. In hold it adds the Miller-on gate step that the rig
+measures at +-4 uA, the Miller-off charge and the common-mode steps, and
+the drift of the held current over the last 100 ns of the rig's hold,
+which the CMFB loop's common-mode tail sets (0.8 to 4.8 nA/us at full
+scale). Equation (7) alone is printed against the measured Miller-on step,
+and at ss_hot it gives half of it. At tt the model's deviations agree with
+the transistors' within 0.20 nA, 0.61 of an ideal straight line's score,
+and its own attenuation is 83.4. Its third harmonic near Nyquist lies
+3.2 dB above the transistors' at tt and 1.1 dB at ss_hot, which the shape
+of each side's tracking lag over the level explains (datasheet, section 7).
 
 ## 3. Use
 
@@ -143,23 +166,25 @@ make test
 the two-cell chain of the module with real ports into build/model, `make
 layout` draws the core into build/layout, and `make layout-png` redraws its
 picture in doc/ (it needs Debian's xvfb and netpbm). After a sign-off,
-`make sine` runs the 64-point transistor sine at tt and ss_hot, `make
+`make sine` runs the 64-point transistor sine at tt and ss_hot and `make
+lag` the tracking lag at the sine's frequency at the same corners, `make
 model-params` copies the model's parameter file of each corner into
 model/params, and `make plots` and `make datasheet` redraw the datasheet's
 plots (Debian's gnuplot-nox) and tables from the run. `make atten-pair`,
-`make crossings` and `make mismatch` run the longer checks outside CI,
-whose figures the design notes record.
+`make atten-coupling`, `make crossings` and `make mismatch` run the longer
+checks outside CI, whose figures the design notes record.
 
-The whole of `bash .ci/run` on commit e3ac9cc, in a fresh clone with an
-empty HOME, planted faults included, took 30.9 minutes of wall time on this
-machine's 8 cores and 135 minutes of CPU time. That is over the 130
-core-minutes and 30 minutes of wall time that the plan sets for the drawn
-cell. The model bench takes 46 of them, 42 in its injection runs in the rig
-at four corners, and atten with its planted fault 20. lin, func and
-acq run at ngspice's default reltol with a step cap, the offset and atten
-testbenches ramp the supply in 0.5 us (design notes, section 5.5), and atten
-and the model's injection run the Miller-on hold at the tight setting of
-section 2.1.
+The whole of `bash .ci/run` on commit 0250337, in a fresh clone with an
+empty HOME, planted faults included, took 29.8 minutes of wall time on this
+machine's 8 cores and 154 minutes of CPU time, within the 30 minutes and
+200 core-minutes that the plan sets. The two configurations run side by
+side. The rows of kernelhold took 19.2 minutes and its planted faults
+9.7 more, of which the model bench at tt with the CMFB fault is the longest.
+The model's injection run in the rig takes about 7 minutes a corner. lin,
+func and acq run at ngspice's default reltol with a step cap, the offset
+and atten testbenches ramp the supply in 0.5 us (design notes, section 5.5),
+and atten and the model's injection run the Miller-on hold at the tight
+setting of section 2.1.
 
 The project needs `signoff`, the sign-off command on this machine (see
 `signoff help`), with ngspice 45, xschem, Magic, Netgen, KLayout, Verilator 5
@@ -181,5 +206,5 @@ The files are laid out as follows.
 | model/ | the real-number SystemVerilog model, its module with real ports (kh_cell_real), their Verilator testbenches, and params/ with one parameter file a corner |
 | tcl/ | measurements (best fit, crossings, power-up, loop gain, noise sum, spectrum, sine fit), the model bench, the post scripts and the datasheet's plot and table scripts |
 | tests/ | tcltest suites, their inputs in tests/cases/, the planted-fault patches in tests/faults/ |
-| signoff/ | both configurations, the locked limits, the pending list, and extra/ for the crossings, mismatch and sine runs |
-| doc/ | datasheet with its plots and generated tables, design review and design notes |
+| signoff/ | both configurations, the locked limits, the pending list, and extra/ for the crossings, mismatch, attenuation and sine runs |
+| doc/ | datasheet with its plots and generated tables, design review, design notes, and records/ with the noise row's three recorded attempts |
