@@ -8,12 +8,7 @@ kernelhold lag: tracking lag while sampling at the sine's frequency
 .include build/sub/kh_ota.spice
 .include build/sub/kh_bias.spice
 .include build/sub/kh_phase.spice
-.include benches/static.spice
-
-* differential input in volts per uA, half a side each
-vlevel  level 0 dc 0 ac 1
-gsp     0  dp level 0 0.5u
-gsn     dn 0  level 0 0.5u
+.include benches/model_rig.spice
 
 * In hold the loop returns X to its frozen value, and the gate follows by
 * (1 + Co1/C1) of X's move, so V_G - 1.149 V_X is the value that is held.
@@ -22,6 +17,7 @@ gsn     dn 0  level 0 0.5u
 .control
 set num_threads=1
 set xshare = 1.149
+alter vlevel ac = 1
 op
 let supply = v(vdd)
 alter vphs dc = 0

@@ -175,7 +175,6 @@ set columns [concat {men level_ua gatep_v gaten_v stepp_uv stepn_uv midp_uv midn
 set rows [table::read [sibling inject.dat] model_inject $columns]
 set on {}
 set off {}
-set shifts {}
 set closings {}
 set openings {}
 foreach row $rows {
@@ -188,7 +187,7 @@ foreach row $rows {
         # The amplifier's input less its virtual ground -Y / a_dm at the end
         # of hold, printed for the datasheet. The model does not use it.
         if {abs($x) == 4.0} {
-            lappend shifts [list $x [expr {$stepx + $stepy / $a_dm}]]
+            set shift($x) [expr {$stepx + $stepy / $a_dm}]
         }
     } else {
         lappend off [list $x $stepp $stepn $midp $midn]
@@ -223,8 +222,8 @@ set dvcm_off_uv [polyfit $xs $cmoff 2]
 set xs [lmap row $on {lindex $row 0}]
 set cmon [lmap row $on {expr {([lindex $row 1] + [lindex $row 2]) / 2.0}}]
 set dvcm_on_uv [polyfit $xs $cmon 2]
-if {[llength $shifts] != 2} {
-    error "model: [llength $shifts] full-scale Miller-on levels for the input shift, not 2"
+if {![info exists shift(4.0)] || ![info exists shift(-4.0)]} {
+    error "model: no full-scale Miller-on level for the input shift"
 }
 
 # Differential step of each full-scale level at the end of hold
@@ -392,10 +391,6 @@ if {$e_on_na == 0.0} {
 # The Miller-off step scaled by C_off / C_M is what equation (7) predicts
 # for the Miller-on step. The model carries the measured step, so this only
 # judges the equation, and a miss beyond a factor of two is reported.
-foreach pair $shifts {
-    lassign $pair x value
-    set shift($x) $value
-}
 set shift_uv [expr {($shift(4.0) - $shift(-4.0)) / 2.0}]
 set step_eq7_uv [expr {$step_off_uv * $c_m_off / $c_m}]
 if {$step_on_uv == 0.0} {
