@@ -316,7 +316,10 @@ full-scale sine of 489.99 kHz at 1 MS/s. At tt the bench also runs its own
 sets of deviations from their best-fit lines point by point (model
 agreement in section 4). At tt the model agrees within 0.20 nA, where an
 ideal straight line scores 0.33 nA, a ratio of 0.61, which a row
-of the project holds at 0.8 or less. Its gain is 0.00075 above the
+of the project holds at 0.8 or less. With the transistor sweep and the Miller-on
+hold ten times tighter the ratio reads 0.742, because the transistors' own
+worst deviation falls to 0.288 nA, and the model's attenuation 83.8 (design
+notes, section 9.16). Its gain is 0.00075 above the
 transistors', most of which is the 50 MOhm of the testbench's input source,
 0.064 % of the input at 31 uS, which the model does not have. The model's
 own attenuation, its Miller-off full-scale error over the sum of the
@@ -334,15 +337,15 @@ those of the run of section 4. Its largest spur is the third harmonic at
 both corners, and its H2 lies below what the transient resolves (about
 -110 dBc). The model's third harmonic lies 3.24 dB above the transistors'
 at tt and 1.14 dB at ss_hot, against an aim of 2 dB. The lag testbench
-(``make lag``) shows why. The value that hold keeps, V_G - (1 + Co1/C1) V_X,
+(``make lag`` on commit cf64f4f, extracted core) shows why. The value that hold keeps, V_G - (1 + Co1/C1) V_X,
 lags the input at 484 kHz by 37.77 ns at tt, as the model's step time
 constant does, but each side's lag moves with its current as
 37.77 - 0.478 x + 0.0117 x^2 ns (x in uA), where C_G / gm_eff gives
 36.49 - 0.253 x + 0.0175 x^2 ns. About a quarter of the lag comes from X,
 which the gate's gm does not set. With each side's time constant taken from
 that lag, the model's third harmonic moves to -76.12 dBc at tt and
--69.20 dBc at ss_hot, within 0.65 dB of the transistors (design notes,
-section 9.12).
+-69.20 dBc at ss_hot, within 0.65 dB of the transistors (hand runs of the
+model on the parameter files of commit cf64f4f, design notes, section 9.12).
 
 The model's 4096-point sine spectrum at tt is plotted below.
 

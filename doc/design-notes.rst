@@ -891,8 +891,8 @@ Mismatch moves E_on within the spread that the simulator alone gives
 (section 5.8), and the lowest ratio still holds 8.6 times the row's bound.
 
 The lock's fifth corner, fs_lv_cold (fast PMOS, slow NMOS, 1.62 V, -40 C,
-high R and C), runs every row that runs at every corner. ``signoff sim`` of
-each bench there on commit cf64f4f (extracted core) gave sig_err 1.387 nA,
+high R and C), runs every row that runs at every corner. The CI run of
+commit 0250337 (extracted core) gave there sig_err 1.387 nA,
 gain 0.99557, acquisition 285.1 ns from S1 closing, function 36.96 nA, phase
 margins 78.0, 84.8 and 80.0 deg, a phe_b skew of 0.040 ns and a window of
 490.1 ns, and the model's SFDR 72.2 dB. Eight fixed-seed samples of lin put
@@ -900,7 +900,8 @@ the gain between 0.99418 and 0.99643 with a sigma of 0.00080, so its mean
 less three sigma is 0.99313 and the row gain_mismatch misses 0.995. The
 source's pfet_01v8_lvt cascode keeps 0.104 V against a saturation voltage of
 0.085 V there, its gds rises to 40 uS against 2.9 uS at tt, and vbpc does not
-follow that device. The row stays pending until the cascode bias tracks it.
+follow that device (operating point of the design review, DR37, not rerun
+here). The row stays pending until the cascode bias tracks it.
 
 8. Schematic and extracted
 ==========================
@@ -1195,7 +1196,8 @@ its signal-dependent lag wherever the sample is taken. The transistors give
 -76.77 and -69.19 dBc (``make sine`` on commit 8d6d225), so the gap is
 3.24 dB at tt and 1.14 dB at ss_hot.
 
-The lag testbench (benches/lag.sp, ``make lag``) runs an AC analysis while
+The lag testbench (benches/lag.sp, ``make lag`` on commit cf64f4f,
+extracted core, reproduced at tt on 85d8bc8) runs an AC analysis while
 sampling at three levels and reads, at 484.375 kHz, the lag of
 V_G - (1 + Co1/C1) V_X, the value that hold keeps. At tt the difference of
 the two sides lags by 37.77 ns, but each side's lag moves with its own
@@ -1264,9 +1266,10 @@ extracted core).
 At ss_hot the equation gives half the measured step, outside the factor of
 two, and the bench prints the miss. Waveforms of the Miller-on hold at
 ss_hot (hand run of the injection deck with the gates, X and Y saved, tight
-setting) show the amplifier's input settling 7.5 uV below -Y / a_dm at
-+4 uA and 8.8 uV above it at -4 uA by 400 ns after the clock falls, and
-staying there to the end of hold. The shift is a settled step that grows
+setting, netlists of commit 8d6d225, extracted core) show the amplifier's
+input settling 7.5 uV below -Y / a_dm at +4 uA and 8.8 uV above it at
+-4 uA by 400 ns after the clock falls, and staying there to the end of
+hold. The shift is a settled step that grows
 with the signal, not a drift, and equation (7), which takes the amplifier's
 input as a virtual ground, does not contain it. The model's attenuation from
 its own parameters is 83.4 at tt, against 73.1 in the atten testbench.
@@ -1312,3 +1315,21 @@ common-mode part rises to 9.82 nA and its attenuation falls to 1.03
 patched with cmfb_senses_y), so a second entry of that fault is aimed at the
 row. Its agreement improves to 0.114 nA with the fault, because the model
 then follows the faulty circuit, which the agreement row cannot tell apart.
+
+9.16 Simulator error of the model's checks
+------------------------------------------
+
+Both new rows rest on small figures, so the model bench at tt was run again
+with the Miller-on hold of the injection run at reltol 1e-5 and vntol 1e-10
+and the transistor sweep at reltol 1e-4, ten times tighter than in CI, and
+its Tcl was replayed on those tables (hand runs of the two decks of the model
+bench's run folder, commit cf64f4f, extracted core). The Miller-on step moved
+from -3.026 to -2.976 uV, the model's attenuation from 83.39 to 83.78 and the
+drift not at all, so that row is resolved. The agreement ratio moved from
+0.614 to 0.742. The model's agreement changed little (0.204 to 0.214 nA),
+but the transistors' own worst deviation at tt fell from 0.332 to 0.288 nA,
+about 0.045 nA of which is simulator error at the default reltol of the lin
+sweep (section 5.5). The row holds at both settings, with 7 % to spare at
+the tighter one. Running the model bench's sweep at the tighter setting
+would add about 3 minutes to the bench at tt and to its planted fault,
+which the 30 minutes of CI do not leave.

@@ -132,7 +132,7 @@ one corner cannot inflate it. The signed sum gives a ratio of about 154.
 X is a virtual ground in hold, so coupling from an output to X counts. With
 0.25 fF from each output to its own side's X the ratio reads 20.98, and
 with 0.25 fF to the other side's X 15.69 (`make atten-coupling` with the
-netlists of commit cf64f4f), both above 10.
+netlists of commit cf64f4f, extracted core), both above 10.
 
 ### 2.2 Model
 
@@ -147,8 +147,10 @@ scale). Equation (7) alone is printed against the measured Miller-on step,
 and at ss_hot it gives half of it. At tt the model's deviations agree with
 the transistors' within 0.20 nA, 0.61 of an ideal straight line's score,
 and its own attenuation is 83.4. Its third harmonic near Nyquist lies
-3.2 dB above the transistors' at tt and 1.1 dB at ss_hot, which the shape
-of each side's tracking lag over the level explains (datasheet, section 7).
+3.2 dB above the transistors' at tt and 1.1 dB at ss_hot (the model of the
+same run against `make sine` on commit 8d6d225, extracted core), which the
+shape of each side's tracking lag over the level explains (datasheet,
+section 7).
 
 ## 3. Use
 
