@@ -21,8 +21,25 @@ vsig    sig 0 dc 0
 * the skew within 1 ps, of a run at 1e-5. Gear agreed within 0.03 ns and took
 * a third longer, and a 5 ns step cap runs faster than 1 ns or 20 ns.
 .options method=trap reltol=1e-4
-.save v(vdd) v(clka) v(xa.phs_b) v(xa.phe) v(xa.phe_b) v(xa.phh_b)
-+     v(xb.phs_b) v(xb.phh_b)
+.save v(vdd) v(vdda) v(clka) v(clkb) v(men)
++     v(xa.phs_b) v(xa.phe) v(xa.phe_b) v(xa.phh_b)
++     v(xb.phs_b) v(xb.phe) v(xb.phe_b) v(xb.phh_b)
++     v(xa.xphase.ckb) v(xa.xphase.ck) v(xa.xphase.ckd1) v(xa.xphase.ckd2)
++     v(xa.xphase.ckd3) v(xa.xphase.ckd) v(xa.xphase.hold_en)
++     v(xa.xphase.hold_en_stack) v(xa.xphase.samp_b) v(xa.xphase.samp_stack)
++     v(xa.xphase.samp1) v(xa.xphase.samp2) v(xa.xphase.samp3)
++     v(xa.xphase.samp4) v(xa.xphase.samp5) v(xa.xphase.early)
++     v(xa.xphase.early_stack) v(xa.xphase.early_b) v(xa.xphase.early_tg)
++     v(xa.xphase.hold_b) v(xa.xphase.hold_stack) v(xa.xphase.hold1)
++     v(xa.xphase.hold2) v(xa.xphase.hold3)
++     v(xb.xphase.ckb) v(xb.xphase.ck) v(xb.xphase.ckd1) v(xb.xphase.ckd2)
++     v(xb.xphase.ckd3) v(xb.xphase.ckd) v(xb.xphase.hold_en)
++     v(xb.xphase.hold_en_stack) v(xb.xphase.samp_b) v(xb.xphase.samp_stack)
++     v(xb.xphase.samp1) v(xb.xphase.samp2) v(xb.xphase.samp3)
++     v(xb.xphase.samp4) v(xb.xphase.samp5) v(xb.xphase.early)
++     v(xb.xphase.early_stack) v(xb.xphase.early_b) v(xb.xphase.early_tg)
++     v(xb.xphase.hold_b) v(xb.xphase.hold_stack) v(xb.xphase.hold1)
++     v(xb.xphase.hold2) v(xb.xphase.hold3)
 
 .control
 
@@ -123,6 +140,38 @@ echo "edge_phh_b_ns = $&edge_phh_b_ns"
 echo "skew_rise_ns = $&skew_rise_ns"
 echo "skew_fall_ns = $&skew_fall_ns"
 echo "skew_ns = $&skew_ns"
+
+* ------------------------------------------------------------------------------
+* Node voltages of both generators
+* ------------------------------------------------------------------------------
+
+* Every net of kh_phase in cells A and B, named a_NET and b_NET, for the rail
+* excursions and gate-source voltages that tcl/phase.tcl reads against the
+* generator's netlist.
+set inner = ( ckb ck ckd1 ckd2 ckd3 ckd hold_en hold_en_stack samp_b samp_stack samp1 samp2 samp3 samp4 samp5 early early_stack early_b early_tg hold_b hold_stack hold1 hold2 hold3 )
+set names = ( )
+foreach net $inner
+  let a_$net = v(xa.xphase.$net)
+  let b_$net = v(xb.xphase.$net)
+  set names = ( $names a_$net b_$net )
+end
+foreach net phs_b phe phe_b phh_b
+  let a_$net = v(xa.$net)
+  let b_$net = v(xb.$net)
+  set names = ( $names a_$net b_$net )
+end
+let a_vdd = v(vdda)
+let b_vdd = v(vdd)
+let a_vss = 0 * v(vdd)
+let b_vss = 0 * v(vdd)
+let a_clk = v(clka)
+let b_clk = v(clkb)
+let a_men = v(men)
+let b_men = v(men)
+set names = ( $names a_vdd b_vdd a_vss b_vss a_clk b_clk a_men b_men )
+set wr_vecnames
+set wr_singlescale
+wrdata phase_nodes.dat $names
 
 * ------------------------------------------------------------------------------
 * Miller off

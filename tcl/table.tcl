@@ -117,6 +117,11 @@ proc table::wave {path vectors} {
     if {[llength $scale] < 2} {
         error "$path: fewer than two points"
     }
+    rising $path $scale
+    return [list $scale {*}$traces]
+}
+
+proc table::rising {path scale} {
     set previous -Inf
     foreach point $scale {
         if {$point <= $previous} {
@@ -124,5 +129,48 @@ proc table::wave {path vectors} {
         }
         set previous $point
     }
-    return [list $scale {*}$traces]
+}
+
+# wrdata with wr_vecnames and wr_singlescale writes a header of names, the
+# scale first. Returns a dict of name to values, the scale under its own name.
+proc table::named {path} {
+    set lines [lines $path]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "$path: no header of vector names"
+    }
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "$path: header holds a number, '$name', not a name"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$path: a vector name appears twice"
+    }
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            error "$path: line $number has [llength $fields] fields, not $width"
+        }
+        for {set k 0} {$k < $width} {incr k} {
+            lset columns $k end+1 [number [lindex $fields $k] "$path, line $number"]
+        }
+    }
+    set scale [lindex $columns 0]
+    if {[llength $scale] < 2} {
+        error "$path: fewer than two points"
+    }
+    rising $path $scale
+    set result [dict create]
+    foreach name $names column $columns {
+        dict set result $name $column
+    }
+    return $result
 }

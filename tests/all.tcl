@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set testsDirectory [file dirname [file normalize [info script]]]
 set root [file dirname $testsDirectory]
-foreach library {table bestfit pattern settle loopgain noisesum spectrum sine plots modelfit} {
+foreach library {table bestfit pattern settle loopgain noisesum spectrum sine plots modelfit stress} {
     source [file join $root tcl $library.tcl]
 }
 configure -verbose {e}

@@ -1,0 +1,3 @@
+.subckt blk vdd vss in out
+XMN1 mid in vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
