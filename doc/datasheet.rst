@@ -199,7 +199,11 @@ opened.
 The phase generator holds its own rows at every corner, read in the
 two-cell rig with the extracted core: phe_b within 0.2 ns of phe, both
 handover margins at least 2 ns, a sampling window of at least 450 ns, and
-S3 open at least 1 ns before S1 starts to open.
+S3 open at least 1 ns before S1 starts to open. Every net of the generators
+in both cells stays within 0.3 V of the rails, and every gate-source voltage
+of their devices within 1.95 V, or the supply where that is higher, plus
+50 mV. Each delay is an L 1 device charging a MIM capacitor, so no switching
+channel drives its net beyond a rail.
 
 6. Noise
 ========

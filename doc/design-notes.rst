@@ -119,17 +119,20 @@ With t_ho 7.5 ns above t_d + t_e and t_no of 4.6 ns, the previous cell's
 output switch closed 2.8 ns before this cell's own output switch opened, so
 the new input current ran through the cell into the next one. The order
 needs t_d + t_e + 2 ns < t_ho < t_d + t_e + t_no - 2 ns. The hold-end delay
-(MN3 at L 12) and t_no (MP17 at L 7) now give a t_ho margin of 2.90 ns and a
-pass margin of 4.06 ns at worst over the four corners and the 24 crossings
-(phase bench, ``signoff sim``).
+(MN3 and MP4 into C3 and C4) and t_no (MP17 and MN18 into C17 and C18) now
+give a t_ho margin of 3.57 ns and a pass margin of 4.04 ns at worst over the
+five corners and the 24 crossings (phase bench, ``signoff sim`` on commit
+fdf51df, section 2.8).
 
 2.3 Delay spread over corners
 -----------------------------
 
 t_e and t_no ran over 10 ns at ss_hot, because long-channel delay is slowest
-hot and the spread from ss_hot to ff_hot was 1.7 times. Shorter delay stages
-brought them in. Delay devices are lvt, because standard-threshold devices
-spread by 2.1 times.
+hot. Delay devices are lvt, because standard-threshold devices spread by 2.1
+times. Each delay now charges a MIM capacitor, which does not follow the
+process, so the delays spread with the device current alone: t_no runs from
+9.6 ns at ff_hot to 23.3 ns at ss_hot, and the handover margins stay at
+4.59 ns or more at the five corners (section 2.8).
 
 2.4 Leakage at ff_hot
 ---------------------
@@ -172,6 +175,70 @@ margins by up to 0.7 ns, so the bench runs trap at reltol 1e-4, which agrees
 with 1e-5 within 0.03 ns of every margin and 1 ps of skew (``signoff sim`` at
 tt on commit ea3eff1, extracted core). The skew is measured with trig and
 targ, because a crossing time from ``meas when`` keeps seven digits.
+
+2.8 Delay-chain nets beyond the rails
+-------------------------------------
+
+The delay chains were built from long devices (MN3 at L 12, MP4 at L 5,
+MP17 at L 7, MN12 and MN18 at L 5, and stages at L 2 and L 3). As such a
+device switches, its channel charge goes into its own drain, which carries
+only the next gate. ckd1 swung from -0.76 to 2.53 V at tt, and over the
+five corners the nets of both generators reached 0.67 to 0.76 V beyond a
+rail, and the gate-source voltages 2.29 to 2.72 V, against the 1.95 V range
+of the kit's 1.8 V devices (phase bench, ``signoff sim`` on commit 830f66c,
+extracted core). No bench compared an internal net with the rails, so every
+run passed.
+
+For a delay t made by a device of length L charging its node, the channel
+charge against the node's capacitance grows as L squared over t, the
+channel's transit time against the delay. An always-on long device in
+series with a short switch still reached 1.13 V beyond a rail at tt,
+because its channel forms and vanishes at each edge from the source side.
+Devices of L 2 into MIM capacitors left samp2 0.13 V below vss at ff_hot,
+through half the channel of its conducting device.
+
+Each delay is now an L 1 lvt device charging a MIM capacitor of 55 to
+160 fF (C3, C4, C10, C12, C17, C18), and the inverters that follow a slow
+net are logic inverters. In each NAND the input that changes first on both
+edges drives the device at vss, so the inner node is never left floating at
+vss when its lower device turns off. That node reached 0.38 V below vss in
+the other order. Nets that a neighbour's edge couples into carry 10 fF (ckd,
+hold_en, samp_b, samp1, hold_b, and phe and phe_b alike), MP7a is weak so
+that hold_en rises slowly, and the phs_b and phh_b inputs of the NANDs are
+W 0.42. The phase bench writes every net of both generators, and
+tcl/phase.tcl reads the worst excursion beyond a rail and the worst
+gate-source voltage, taking the source as the terminal that turns the
+device on harder. The project's rows hold them at 0.3 V and at 1.95 V, or
+the supply where that is higher, plus 50 mV.
+
+On commit fdf51df the nets stay within 0.075 V of the rails (fs_lv_cold),
+and the gate-source voltage reads 1.849 V at tt and 2.020 V at ff_hot
+(``signoff sim`` at the five corners, extracted core). With reltol 1e-5 and
+a 0.05 ns step cap these read 1.847 and 2.023 V, the excursions 0.055 and
+0.043 V against 0.049 and 0.040 V at tt and ff_hot, and the handover margins
+agree within 0.02 ns (hand copy of the deck, ``signoff sim`` at tt and
+ff_hot). The largest remaining excursions are the outputs'
+own edges. At ff_hot phe rises 40 mV above vdd just before it falls, and
+phh_b and phs_b are kicked by the core's drain steps through Sout and S1.
+At the crossings at 1.98 V and -40 C these reach 0.082 V and put the
+gate-source voltage at 2.032 to 2.061 V in the six crossings at 1.98 V
+and -40 C, against 2.03. The old generator reached 0.085 V on phh_b there. The
+crossings carry no row.
+
+The static current of one generator at ff, 1.98 V and 125 C is 42 nA with
+the clock low and 30 nA with it high (hand run of kh_phase alone on its
+netlist of commit fdf51df), against 16 and 35 nA before. The cell's supply
+power at tt reads 93.3 uW against 91.2 uW (power bench, ``signoff sim``).
+
+The sampling switch S3 now opens 4.0 ns after the clock falls at tt and
+4.9 ns at fs_lv_cold (3.0 and 3.1 ns before). The lin bench reads i_o 1 ns
+before B's S3 opens, which at fs_lv_cold was 2.1 ns after the clock edge,
+inside the edge's own ripple of i_o. The settled current is the same with
+either generator (3979.7 nA at +4 uA), and the gain there reads 0.99529 in
+place of 0.99557. A shorter t_d reads the gain higher again (0.99541 with
+C10 at 30 fF) by reading closer to the edge, not by holding better (lin at
+fs_lv_cold without its samples, ``signoff sim`` on build copies of the
+netlists, with i_o saved and plotted).
 
 3. Miller amplifier
 ===================
@@ -846,11 +913,14 @@ step to the next cell's diode voltage through the drain node's resistance
      - 16.65
      - 1.003
 
-The phase bench was run at the same crossings on the schematic. The worst
-figures there are a skew of 0.055 ns (sf, 1.62 V, -40 C), a t_ho margin of
-2.90 ns and a pass margin of 4.06 ns (both ff or fs at 1.98 V and -40 C), and
-a window of 482.8 ns (ss_hot). kh_phase has no kit passives, so its two
-passive corners give the same figures.
+The phase bench was run at the same crossings on commit fdf51df, with
+kh_phase a schematic and the core extracted. The worst figures there are a
+skew of 0.116 ns (sf, 1.62 V, -40 C, high passives), a t_ho margin of
+3.57 ns (sf, 1.98 V, -40 C, low passives), a pass margin of 4.04 ns and a
+guard of 2.44 ns (fs, 1.98 V, -40 C, low passives), and a window of 479.1 ns
+(sf, 1.62 V, 125 C, high passives). The excursion beyond a rail reaches
+0.082 V and the gate-source voltage 2.061 V (sf, 1.98 V, -40 C, high
+passives), on the outputs' own edges (section 2.8).
 
 Five fixed-seed mismatch samples at tt (``make mismatch``, extracted core)
 gave the following spread.

@@ -14,8 +14,9 @@ from a second reading of the plan and the specification, and was then
 checked by simulation. DR10 to DR18 come from the review of the first whole
 circuit and of the revised plan, DR19 to DR25 from the review of the
 landed cell with its drawn core, its model and its datasheet, and DR32 to
-DR37 from the review of the resolved figures and the tracking model. DR26
-to DR31 belong to the plan of the pipeline stage, which is not built yet.
+DR37 from the review of the resolved figures and the tracking model, and
+DR38 from a check of the phase generator's nets against the rails. DR26 to
+DR31 belong to the plan of the pipeline stage, which is not built yet.
 
 1. Findings
 ===========
@@ -310,3 +311,9 @@ The table lists every finding that held for the plan.
        bias tracks its device, the first gain attempt before the sources are
        drawn (design notes, section 7).
      - lin at fs_lv_cold with eight samples, in CI
+   * - DR38
+     - Long delay devices drove phase generator nets 0.85 V beyond the rails
+       and gates to 2.8 V.
+     - serious
+     - L 1 devices into MIM capacitors (design notes, section 2.8).
+     - phase rows at every corner, in CI

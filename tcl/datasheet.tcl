@@ -307,6 +307,8 @@ foreach {name label} {
     t_ho_ns     "clk rises to Sout open, t_ho (ns)"
     window_ns   "sampling window (ns)"
     skew_ns     "phe_b edge against phe (ns)"
+    rail_excess_v "worst generator net beyond a rail (V)"
+    gate_source_v "worst gate-source voltage of a generator device (V)"
 } {
     set line [list $label]
     foreach corner $corners {
@@ -321,7 +323,7 @@ foreach corner $corners {
 lappend timing $line
 
 writeTable [file join $root doc timing.rst] "" \
-    "The phase generator's events and the power-up time follow at each corner, from run folder [file tail $run] (phase and func testbenches, extracted core)." \
+    "The phase generator's events, the worst stress on its devices and the power-up time follow at each corner, from run folder [file tail $run] (phase and func testbenches, extracted core)." \
     {Event tt ss_cold ss_hot ff_hot fs_lv_cold} $timing
 
 # ------------------------------------------------------------------------------
