@@ -121,12 +121,15 @@ section 4 hold at the five corners named there.
    * - Reference current
      - 1 uA
    * - Clock
-     - 1 MHz, 50 % duty cycle, edges of 1 ns or more
+     - 1 MHz, 50 % duty cycle, edges of 1 ns, the edge of every run
    * - Input
      - +-4 uA differential, from a source of 50 MOhm or more, steered between
        cells as a previous cell's output switch does
    * - Load
      - a second identical cell
+
+Much slower clock edges fail, because the receiving cell's S1 then opens
+after the delivering cell's output switch has opened.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
 ss_hot (1.62 V, 125 C, high R and C), ff_hot (1.98 V, 125 C, low R and C)
@@ -156,13 +159,17 @@ run.
 The noise figure is an estimate from .noise and kT/C (section 6), not a
 periodic noise analysis, and it misses its limit (section 9).
 
-The attenuation is taken on the held current at full scale. With Miller on,
-the error is a fraction of a microvolt of gate voltage, so that hold runs at
-a tight setting (reltol 1e-4, vntol 1e-9, abstol 1e-15, chgtol 1e-18, 1 ns
-step cap), which a tenfold tighter reltol and vntol reproduce within 0.4 %
-in every part (``make atten-pair`` on commit 9542eea). The row counts the
-Miller-on error as the sum of its parts' magnitudes, because the parts
-partly cancel.
+The attenuation counts the injected charge at full scale, as each gate's
+step from the end of sampling to the end of hold times its side's gm. The
+held current also carries the output-conductance error of the drain step
+between sampling and hold, which the Miller loop does not attenuate and the
+gain row includes, so the ratio of the whole held-current errors is far
+smaller. With Miller on, the error is a fraction of a microvolt of gate
+voltage, so that hold runs at a tight setting (reltol 1e-4, vntol 1e-9,
+abstol 1e-15, chgtol 1e-18, 1 ns step cap), which a tenfold tighter reltol
+and vntol reproduce within 0.4 % in every part (``make atten-pair`` on
+commit 9542eea). The row counts the Miller-on error as the sum of its parts'
+magnitudes, because the parts partly cancel.
 
 .. include:: attenuation.rst
 

@@ -15,8 +15,9 @@ checked by simulation. DR10 to DR18 come from the review of the first whole
 circuit and of the revised plan, DR19 to DR25 from the review of the
 landed cell with its drawn core, its model and its datasheet, and DR32 to
 DR37 from the review of the resolved figures and the tracking model, and
-DR38 from a check of the phase generator's nets against the rails. DR26 to
-DR31 belong to the plan of the pipeline stage, which is not built yet.
+DR38 and DR39 from a check of the phase generator's nets against the rails
+and a reading of the datasheet. DR26 to DR31 belong to the plan of the
+pipeline stage, which is not built yet.
 
 1. Findings
 ===========
@@ -317,3 +318,9 @@ The table lists every finding that held for the plan.
      - serious
      - L 1 devices into MIM capacitors (design notes, section 2.8).
      - phase rows at every corner, in CI
+   * - DR39
+     - The datasheet called the gate-step attenuation a held-current figure,
+       and allowed clock edges of 1 ns or more, which slow edges break.
+     - moderate
+     - Both statements corrected, the circuit unchanged.
+     - documents only

@@ -168,7 +168,7 @@ proc listed {folder pairs} {
 
 set labels {
     sig_err     "Signal-dependent held-current error (nA)"
-    atten       "Injection attenuation, held current"
+    atten       "Injection attenuation, gate steps times gm"
     acq         "Acquisition of an 8 uA step to 8 nA (ns)"
     gain        "Current gain into the next cell"
     pm_hold     "Hold loop phase margin (deg)"
@@ -279,12 +279,12 @@ writeTable [file join $root doc characteristics.rst] "" \
 # ------------------------------------------------------------------------------
 
 set atten [listed [file join $run spec atten tt] {
-    ei_off_na      "Held-current error with Miller off, E_off (nA)"
+    ei_off_na      "Gate-step error with Miller off, E_off (nA)"
     ei_on_s3_na    "Miller on, S3's common-mode step through gm_p - gm_n (nA)"
     ei_on_s1_na    "Miller on, S1's common-mode step through gm_p - gm_n (nA)"
     ei_on_dm_na    "Miller on, differential step (nA)"
-    ei_on_na       "E_on, sum of the parts' magnitudes (nA)"
-    ei_on_sum_na   "E_on, magnitude of the parts' sum (nA)"
+    ei_on_na       "Gate-step error with Miller on, E_on, sum of the parts' magnitudes (nA)"
+    ei_on_sum_na   "Gate-step error with Miller on, E_on, magnitude of the parts' sum (nA)"
     ratio_held     "E_off over E_on by magnitudes (the row)"
     ratio_held_sum "E_off over E_on from the sum"
     e_off_uv       "Differential gate error with Miller off (uV)"

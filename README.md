@@ -80,7 +80,7 @@ spectra and the plots.
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_lv_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Signal-dependent error (nA) | 6 max | 0.33 | 0.44 | 0.96 | 0.87 | 1.39 | lin | extracted core |
-| Injection attenuation, held current | 10 min | 73.1 (see 2.1) |  |  |  |  | atten | extracted core |
+| Injection attenuation, gate steps times gm | 10 min | 73.1 (see 2.1) |  |  |  |  | atten | extracted core |
 | Acquisition in operation, from S1 closing (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | 285.1 | acq | extracted core |
 | The same, kh_core configuration (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 |  | acq | extracted core |
 | Acquisition from the clock edge (ns) | printed | 258.5 | 293.9 | 347.4 | 235.3 | 302.1 | acq | extracted core |
