@@ -91,15 +91,12 @@ proc table::column {rows columns name} {
 # Waveforms from wrdata
 # ------------------------------------------------------------------------------
 
-# wrdata writes a scale and a value column for each vector. Returns the
-# scale followed by one list per vector.
-proc table::wave {path vectors} {
-    set lines [lines $path]
-    set width [expr {2 * $vectors}]
-    set scale {}
-    set traces [lrepeat $vectors {}]
-    set number 0
-    foreach line $lines {
+# Numeric rows of a wrdata table from line index first on, each of width
+# fields. Blank lines are skipped, and line numbers count from 1.
+proc table::numbers {path lines first width} {
+    set rows {}
+    set number $first
+    foreach line [lrange $lines $first end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
@@ -108,10 +105,20 @@ proc table::wave {path vectors} {
         if {[llength $fields] != $width} {
             error "$path: line $number has [llength $fields] fields, not $width"
         }
-        lappend scale [number [lindex $fields 0] "$path, line $number"]
+        lappend rows [lmap field $fields {number $field "$path, line $number"}]
+    }
+    return $rows
+}
+
+# wrdata writes a scale and a value column for each vector. Returns the
+# scale followed by one list per vector.
+proc table::wave {path vectors} {
+    set scale {}
+    set traces [lrepeat $vectors {}]
+    foreach row [numbers $path [lines $path] 0 [expr {2 * $vectors}]] {
+        lappend scale [lindex $row 0]
         for {set k 0} {$k < $vectors} {incr k} {
-            set value [number [lindex $fields [expr {2 * $k + 1}]] "$path, line $number"]
-            lset traces $k [linsert [lindex $traces $k] end $value]
+            lset traces $k end+1 [lindex $row [expr {2 * $k + 1}]]
         }
     }
     if {[llength $scale] < 2} {
@@ -149,18 +156,9 @@ proc table::named {path} {
     }
     set width [llength $names]
     set columns [lrepeat $width {}]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != $width} {
-            error "$path: line $number has [llength $fields] fields, not $width"
-        }
+    foreach row [numbers $path $lines 1 $width] {
         for {set k 0} {$k < $width} {incr k} {
-            lset columns $k end+1 [number [lindex $fields $k] "$path, line $number"]
+            lset columns $k end+1 [lindex $row $k]
         }
     }
     set scale [lindex $columns 0]
