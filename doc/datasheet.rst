@@ -13,7 +13,7 @@ kernelhold is a fully differential switched-current track-and-hold for the
 stages of a current-mode pipelined ADC. It samples a differential current of
 +-4 uA on a bias of 10 uA per side at 1 MS/s and delivers it, held, into the
 next identical cell. The cell runs from 1.62 to 1.98 V over -40 to 125 C on
-SKY130 and takes 91.2 uW at 1.8 V and 27 C.
+SKY130 and takes 93.4 uW at 1.8 V and 27 C.
 
 Each side has a cascoded nfet_01v8_lvt memory transistor over a res_high_po
 source resistor, fed by a cascoded pfet_01v8 source of 10 uA. While the cell
@@ -144,7 +144,7 @@ Every transistor-level figure is taken with the extracted kh_core inside
 two whole cells, the other blocks being xschem netlists with junction areas.
 The nets between the blocks (dp, dn, xp, xn, yp, yn, the clocks and the
 bias nets) are ideal wires until the whole cell is drawn. The run is the
-whole of ``bash .ci/run`` on commit 0250337, planted faults included. Four
+whole of ``bash .ci/run`` on commit c232007, planted faults included. Four
 of the five leaves are schematics, so the signoff report
 labels the rows of the kernelhold configuration "met on the schematic",
 while its notes and each deck's cells show kh_core taken from its
@@ -173,12 +173,13 @@ magnitudes, because the parts partly cancel.
 
 .. include:: attenuation.rst
 
-X is a virtual ground in hold, so a small coupling from an output to X
-moves the Miller-on error. With 0.25 fF from each output to its own side's
-X the ratio reads 20.98, and with 0.25 fF to the other side's X 15.69
-(``make atten-coupling`` with the netlists of commit cf64f4f, extracted
-core), against 73.1 without. Both hold the limit of 10, and the whole cell's
-layout keeps X apart from the outputs, drains, inputs and clocks.
+X is a virtual ground in hold, so a small coupling from an output to X moves
+the Miller-on error. With 0.25 fF from each output to its own side's X the
+ratio reads 20.98, and with 0.25 fF to the other side's X 15.69 (``make
+atten-coupling`` with the netlists of commit cf64f4f, extracted core),
+against 73.1 without on the same netlists. Both hold the limit of 10, and
+the whole cell's layout keeps X apart from the outputs, drains, inputs and
+clocks.
 
 The held-current error against input at every corner is plotted below. Each
 curve is the corner's deviation from its own best-fit line.
@@ -186,7 +187,7 @@ curve is the corner's deviation from its own best-fit line.
 .. image:: held_error.png
 
 Acquisition is measured as in operation: the cell held -4 uA and samples
-+4 uA, timed from the instant S1 closes, which is 17 to 31 ns after the
++4 uA, timed from the instant S1 closes, which is 16 to 40 ns after the
 clock edge. It is plotted below at every corner, as the distance of the
 memory current from its value at the end of a 2 us sampling phase.
 
@@ -305,7 +306,7 @@ attenuation row, the common-mode gate steps, and the drift between 400 and
 .. include:: model_parameters.rst
 
 Equation (7) alone lands within a factor of two of the measured Miller-on
-step at every corner but ss_hot, where it gives 0.496 of it. There the
+step at every corner but ss_hot, where it gives 0.520 of it. There the
 amplifier's input settles about 8 uV from its virtual ground in hold, in
 proportion to the signal, which the equation takes as zero (design notes,
 section 9.13). The model carries the measured step, so this miss does not
@@ -325,29 +326,31 @@ The model then runs 1025 levels from -4 to +4 uA and a 4096-point coherent
 full-scale sine of 489.99 kHz at 1 MS/s. At tt the bench also runs its own
 17-level transistor sweep, as the lin testbench does, and compares the two
 sets of deviations from their best-fit lines point by point (model
-agreement in section 4). At tt the model agrees within 0.20 nA, where an
-ideal straight line scores 0.33 nA, a ratio of 0.61, which a row
-of the project holds at 0.8 or less. With the transistor sweep and the Miller-on
-hold ten times tighter the ratio reads 0.742, because the transistors' own
-worst deviation falls to 0.288 nA, and the model's attenuation 83.8 (design
-notes, section 9.16). Its gain is 0.00075 above the
-transistors', most of which is the 50 MOhm of the testbench's input source,
-0.064 % of the input at 31 uS, which the model does not have. The model's
-own attenuation, its Miller-off full-scale error over the sum of the
-magnitudes of its Miller-on parts, is 83.4 at tt, and a row of the
-project holds it at 10 or more, so that a circuit slip in the CMFB moves a
-figure of the model.
+agreement in section 4). At tt the model agrees within 0.19 nA, where an
+ideal straight line scores 0.24 nA, a ratio of 0.79, which a row of the
+project holds at 0.8 or less. That figure rests on the transistor sweep at
+ngspice's default reltol. With the sweep at reltol 1e-4 and 1e-5 the
+transistors' own worst deviation reads 0.324 and 0.325 nA, and the ratio
+0.654 and 0.674 (hand runs of the sweep deck of the model bench's run
+folder at tt, with the bench's Tcl replayed on their tables, commit
+c232007, extracted core). Its gain is 0.00068 above the transistors', most
+of which is the 50 MOhm of the testbench's input source, 0.064 % of the
+input at 31 uS, which the model does not have. The model's own
+attenuation, its Miller-off full-scale error over the sum of the
+magnitudes of its Miller-on parts, is 91.9 at tt, and a row of the project
+holds it at 10 or more, so that a circuit slip in the CMFB moves a figure
+of the model.
 
 The model's spectrum is compared below with the transistors' at the same
 frequency and length.
 
 .. include:: sine.rst
 
-The transistor sine is ``make sine`` on commit 8d6d225, whose circuits are
+The transistor sine is ``make sine`` on commit fdf51df, whose circuits are
 those of the run of section 4. Its largest spur is the third harmonic at
 both corners, and its H2 lies below what the transient resolves (about
--110 dBc). The model's third harmonic lies 3.24 dB above the transistors'
-at tt and 1.14 dB at ss_hot, against an aim of 2 dB. The lag testbench
+-110 dBc). The model's third harmonic lies 3.18 dB above the transistors'
+at tt and 1.26 dB at ss_hot, against an aim of 2 dB. The lag testbench
 (``make lag`` on commit cf64f4f, extracted core) shows why. The value that hold keeps, V_G - (1 + Co1/C1) V_X,
 lags the input at 484 kHz by 37.77 ns at tt, as the model's step time
 constant does, but each side's lag moves with its current as
@@ -355,7 +358,8 @@ constant does, but each side's lag moves with its current as
 36.49 - 0.253 x + 0.0175 x^2 ns. About a quarter of the lag comes from X,
 which the gate's gm does not set. With each side's time constant taken from
 that lag, the model's third harmonic moves to -76.12 dBc at tt and
--69.20 dBc at ss_hot, within 0.65 dB of the transistors (hand runs of the
+-69.20 dBc at ss_hot, within 0.65 dB of the transistor sine of commit
+8d6d225 (hand runs of the
 model on the parameter files of commit cf64f4f, design notes, section 9.12).
 
 The model's 4096-point sine spectrum at tt is plotted below.
@@ -399,15 +403,15 @@ on its own commit. The lock marks the row out of reach, and it stays on the
 pending list with its best figure.
 
 The gain with mismatch at fs_lv_cold misses 0.995. Eight fixed-seed samples
-give a mean less three sigma of 0.99313, because the source's
+give a mean less three sigma of 0.99373, because the source's
 pfet_01v8_lvt cascode keeps only 0.104 V against a saturation voltage of
 0.085 V there and vbpc does not track that device. The row stays pending
 until the cascode bias follows its own device.
 
 The project's stretch row for a 10-bit pipeline stage, a gain of 0.9987 or
-more, is not met at any corner (0.99557 at fs_lv_cold to 0.99830 at
+more, is not met at any corner (0.99529 at fs_lv_cold to 0.99836 at
 tt), and it gates nothing. The
-model's third harmonic at tt lies 3.24 dB above the transistors', outside
+model's third harmonic at tt lies 3.18 dB above the transistors', outside
 the 2 dB that the model aims at, for the reason given in section 7.
 Equation (7) misses the measured Miller-on step at ss_hot by a factor of two
 (section 7), which the model does not use for its output.

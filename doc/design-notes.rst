@@ -228,7 +228,8 @@ crossings carry no row.
 The static current of one generator at ff, 1.98 V and 125 C is 42 nA with
 the clock low and 30 nA with it high (hand run of kh_phase alone on its
 netlist of commit fdf51df), against 16 and 35 nA before. The cell's supply
-power at tt reads 93.3 uW against 91.2 uW (power bench, ``signoff sim``).
+power at tt reads 93.4 uW against 91.2 uW (power bench, CI run of commit
+c232007).
 
 The sampling switch S3 now opens 4.0 ns after the clock falls at tt and
 4.9 ns at fs_lv_cold (3.0 and 3.1 ns before). The lin bench reads i_o 1 ns
@@ -1403,3 +1404,12 @@ sweep (section 5.5). The row holds at both settings, with 7 % to spare at
 the tighter one. Running the model bench's sweep at the tighter setting
 would add about 3 minutes to the bench at tt and to its planted fault,
 which the 30 minutes of CI do not leave.
+
+With the phase generator of section 2.8 the CI run of commit c232007 reads
+the ratio at 0.794, because the transistors' worst deviation at tt falls to
+0.241 nA at the sweep's default reltol. The same sweep deck at reltol 1e-4
+and 1e-5 gives 0.324 and 0.325 nA, and with the bench's Tcl replayed on
+those tables the agreement reads 0.212 and 0.219 nA and the ratio 0.654 and
+0.674 (hand runs in a copy of CI's model run folder at tt, extracted core).
+At the default setting the sweep's error now lowers the transistors' score,
+so the row's figure in CI lies above its converged value.

@@ -65,7 +65,7 @@ inp o--------+                       +-------o inn
 ## 2. Results
 
 The table gives every row of the specification at every corner where it
-runs, from the whole of `bash .ci/run` on commit 0250337 in a fresh clone.
+runs, from the whole of `bash .ci/run` on commit c232007 in a fresh clone.
 Every transistor-level figure is from the extracted core inside two whole
 cells, the other blocks being xschem netlists. The pm and noise figures are
 static analyses of one cell loaded by a replica (benches/static.spice):
@@ -79,28 +79,32 @@ spectra and the plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_lv_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Signal-dependent error (nA) | 6 max | 0.33 | 0.44 | 0.96 | 0.87 | 1.39 | lin | extracted core |
-| Injection attenuation, gate steps times gm | 10 min | 73.1 (see 2.1) |  |  |  |  | atten | extracted core |
-| Acquisition in operation, from S1 closing (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 | 285.1 | acq | extracted core |
-| The same, kh_core configuration (ns) | 350 max | 241.1 | 272.0 | 318.0 | 218.4 |  | acq | extracted core |
-| Acquisition from the clock edge (ns) | printed | 258.5 | 293.9 | 347.4 | 235.3 | 302.1 | acq | extracted core |
-| Current gain | 0.995 to 1.005 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | 0.9956 | lin | extracted core |
-| Gain with mismatch, mean -+ 3 sigma of 8 samples | 0.995 to 1.005 |  |  |  |  | 0.9931 to 0.9980 (unmet, pending) | lin | extracted core |
-| Gain for a 10-bit stage, stretch of the project | 0.9987 to 1.0013 | 0.9983 | 0.9980 | 0.9971 | 0.9978 | 0.9956 | lin | extracted core |
+| Signal-dependent error (nA) | 6 max | 0.24 | 0.49 | 1.05 | 0.69 | 1.36 | lin | extracted core |
+| Injection attenuation, gate steps times gm | 10 min | 74.4 (see 2.1) |  |  |  |  | atten | extracted core |
+| Acquisition in operation, from S1 closing (ns) | 350 max | 239.3 | 267.6 | 316.4 | 217.5 | 281.3 | acq | extracted core |
+| The same, kh_core configuration (ns) | 350 max | 239.3 | 267.6 | 316.4 | 217.5 |  | acq | extracted core |
+| Acquisition from the clock edge (ns) | printed | 260.8 | 303.3 | 356.0 | 233.6 | 306.9 | acq | extracted core |
+| Current gain | 0.995 to 1.005 | 0.9984 | 0.9979 | 0.9971 | 0.9978 | 0.9953 | lin | extracted core |
+| Gain with mismatch, mean -+ 3 sigma of 8 samples | 0.995 to 1.005 |  |  |  |  | 0.9937 to 0.9969 (unmet, pending) | lin | extracted core |
+| Gain for a 10-bit stage, stretch of the project | 0.9987 to 1.0013 | 0.9984 | 0.9979 | 0.9971 | 0.9978 | 0.9953 | lin | extracted core |
 | Hold phase margin (deg) | 55 min | 78.9 | 76.9 | 80.3 | 81.2 | 78.0 | pm | extracted core, static |
 | CMFB phase margin (deg) | 55 min | 86.1 | 86.6 | 85.8 | 85.9 | 84.8 | pm | extracted core, static |
 | Sampling phase margin (deg) | 45 min | 82.0 | 79.1 | 82.9 | 84.4 | 80.0 | pm | extracted core, static |
 | Held-current noise, estimate (nA rms) | 5 max | 7.15 (unmet, out of reach) |  |  |  |  | noise | extracted core, static |
-| Supply power (uW) | 120 max | 91.2 |  |  |  |  | power | extracted core |
-| Two-cell function from a ramp (nA) | 80 max | 11.2 | 14.2 | 21.7 | 15.3 | 37.0 | func | extracted core |
-| Offset sigma, stretch (nA) | 40 max | 0.53 (20 samples, mean -0.02) |  |  |  |  | offset | extracted core |
-| Model agreement (nA) | 2 max | 0.20 (ideal line 0.33) |  |  |  |  | model | model and extracted core |
-| Model agreement over the ideal line, project row | 0.8 max | 0.61 |  |  |  |  | model | model and extracted core |
-| Model attenuation, project row at tt | 10 min | 83.4 | 29.0 | 28.5 | 13.4 | 26.4 | model | model |
-| Model SFDR, stretch (dB) | 62 min | 73.45 | 74.37 | 67.98 | 69.00 | 72.23 | model | model |
+| Supply power (uW) | 120 max | 93.4 |  |  |  |  | power | extracted core |
+| Two-cell function from a ramp (nA) | 80 max | 11.5 | 14.7 | 22.1 | 15.9 | 37.5 | func | extracted core |
+| Offset sigma, stretch (nA) | 40 max | 0.61 (20 samples, mean -0.05) |  |  |  |  | offset | extracted core |
+| Model agreement (nA) | 2 max | 0.19 (ideal line 0.24) |  |  |  |  | model | model and extracted core |
+| Model agreement over the ideal line, project row | 0.8 max | 0.79 |  |  |  |  | model | model and extracted core |
+| Model attenuation, project row at tt | 10 min | 91.9 | 24.8 | 34.4 | 15.6 | 23.4 | model | model |
+| Model SFDR, stretch (dB) | 62 min | 73.43 | 74.20 | 67.96 | 69.00 | 72.22 | model | model |
+| Phase generator net beyond a rail, project row (V) | 0.3 max | 0.049 | 0.066 | 0.040 | 0.040 | 0.075 | phase | extracted core |
+| Phase generator gate-source voltage, project row (V) | 2.0 max, 2.03 at ff_hot | 1.849 | 1.686 | 1.660 | 2.020 | 1.685 | phase | extracted core |
 
 The project's own rows on the phase generator hold at every corner in the
-same run, read in the two-cell rig with the extracted core. kh_core passes
+same run, read in the two-cell rig with the extracted core, among them the
+two on the generators' nets and devices against the rails (the last two
+rows above). kh_core passes
 DRC and LVS, and all five fault entries are caught: the layout's C2
 columns on the p side's nets (LVS), the CMFB sensing Y (atten, and the
 model's attenuation, which falls to 1.03), the source resistors ten times
@@ -111,7 +115,7 @@ Noise stays open after three recorded attempts (8.45, 7.43 and 7.06 nA),
 and with C1 and Co1 measured in the bench's own run it reads 7.15 nA. The
 lock marks it out of reach, signoff reads the three records in doc/records,
 and the design notes (section 6) give the analysis. The gain with mismatch
-at fs_lv_cold reads 0.99313 against 0.995, because the source's lvt
+at fs_lv_cold reads 0.99373 against 0.995, because the source's lvt
 cascode keeps only 0.104 V against its saturation voltage there and vbpc
 does not track it. It stays pending until the cascode bias does. The
 crossed corners and five mismatch samples are recorded in the design
@@ -127,7 +131,7 @@ reltol and vntol ten times tighter: on commit 9542eea every part of E_on
 agrees within 0.4 % and ratio_held reads 73.080 and 73.081. The row counts
 E_on as the sum of its parts' magnitudes (S3's and S1's common-mode steps
 through gm_p - gm_n, and the differential step), so parts that cancel at
-one corner cannot inflate it. The signed sum gives a ratio of about 154.
+one corner cannot inflate it. The signed sum gives a ratio of about 114.
 
 X is a virtual ground in hold, so coupling from an output to X counts. With
 0.25 fF from each output to its own side's X the ratio reads 20.98, and
@@ -142,13 +146,14 @@ follows the side's current. Both instants are measured in the two-cell rig
 at every corner. In hold it adds the Miller-on gate step that the rig
 measures at +-4 uA, the Miller-off charge and the common-mode steps, and
 the drift of the held current over the last 100 ns of the rig's hold,
-which the CMFB loop's common-mode tail sets (0.8 to 4.8 nA/us at full
+which the CMFB loop's common-mode tail sets (0.8 to 4.6 nA/us at full
 scale). Equation (7) alone is printed against the measured Miller-on step,
 and at ss_hot it gives half of it. At tt the model's deviations agree with
-the transistors' within 0.20 nA, 0.61 of an ideal straight line's score,
-and its own attenuation is 83.4. Its third harmonic near Nyquist lies
-3.2 dB above the transistors' at tt and 1.1 dB at ss_hot (the model of the
-same run against `make sine` on commit 8d6d225, extracted core), which the
+the transistors' within 0.19 nA, 0.79 of an ideal straight line's score
+(0.65 and 0.67 with the transistor sweep at reltol 1e-4 and 1e-5, design
+notes, section 9.16), and its own attenuation is 91.9. Its third harmonic near Nyquist lies
+3.2 dB above the transistors' at tt and 1.3 dB at ss_hot (the model of the
+same run against `make sine` on commit fdf51df, extracted core), which the
 shape of each side's tracking lag over the level explains (datasheet,
 section 7).
 
@@ -176,13 +181,13 @@ plots (Debian's gnuplot-nox) and tables from the run. `make atten-pair`,
 `make atten-coupling`, `make crossings` and `make mismatch` run the longer
 checks outside CI, whose figures the design notes record.
 
-The whole of `bash .ci/run` on commit 0250337, in a fresh clone with an
-empty HOME, planted faults included, took 29.8 minutes of wall time on this
-machine's 8 cores and 154 minutes of CPU time, within the 30 minutes and
-200 core-minutes that the plan sets. The two configurations run side by
-side. The rows of kernelhold took 19.2 minutes and its planted faults
-9.7 more, of which the model bench at tt with the CMFB fault is the longest.
-The model's injection run in the rig takes about 7 minutes a corner. lin,
+The whole of `bash .ci/run` on commit c232007, in a fresh clone with an
+empty HOME, planted faults included, took 6.4 minutes of wall time on this
+machine's 8 cores, within the 30 minutes that the plan sets. Its CPU time
+was not recorded. The two configurations run side by side. The rows of
+kernelhold took 3.8 minutes and its planted faults 2.1 more. An earlier
+run of the same benches on commit 0250337 took 29.8 minutes of wall time
+and 154 minutes of CPU time on this machine. lin,
 func and acq run at ngspice's default reltol with a step cap, the offset
 and atten testbenches ramp the supply in 0.5 us (design notes, section 5.5),
 and atten and the model's injection run the Miller-on hold at the tight
