@@ -207,8 +207,8 @@ hold_en, samp_b, samp1, hold_b, and phe and phe_b alike), MP7a is weak so
 that hold_en rises slowly, and the phs_b and phh_b inputs of the NANDs are
 W 0.42. The phase bench writes every net of both generators, and
 tcl/phase.tcl reads the worst excursion beyond a rail and the worst
-gate-source voltage, taking the source as the terminal that turns the
-device on harder. The project's rows hold them at 0.3 V and at 1.95 V, or
+gate-source voltage over both clock edges of periods 1 and 2 with Miller
+on, taking the source as the terminal that turns the device on harder. The project's rows hold them at 0.3 V and at 1.95 V, or
 the supply where that is higher, plus 50 mV.
 
 On commit fdf51df the nets stay within 0.075 V of the rails (fs_lv_cold),
