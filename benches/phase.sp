@@ -24,24 +24,14 @@ vsig    sig 0 dc 0
 .save v(vdd) v(vdda) v(clka) v(clkb) v(men)
 +     v(xa.phs_b) v(xa.phe) v(xa.phe_b) v(xa.phh_b)
 +     v(xb.phs_b) v(xb.phe) v(xb.phe_b) v(xb.phh_b)
-+     v(xa.xphase.ckb) v(xa.xphase.ck) v(xa.xphase.ckd1) v(xa.xphase.ckd2)
-+     v(xa.xphase.ckd3) v(xa.xphase.ckd) v(xa.xphase.hold_en)
-+     v(xa.xphase.hold_en_stack) v(xa.xphase.samp_b) v(xa.xphase.samp_stack)
-+     v(xa.xphase.samp1) v(xa.xphase.samp2) v(xa.xphase.samp3)
-+     v(xa.xphase.samp4) v(xa.xphase.samp5) v(xa.xphase.early)
-+     v(xa.xphase.early_stack) v(xa.xphase.early_b) v(xa.xphase.early_tg)
-+     v(xa.xphase.hold_b) v(xa.xphase.hold_stack) v(xa.xphase.hold1)
-+     v(xa.xphase.hold2) v(xa.xphase.hold3)
-+     v(xb.xphase.ckb) v(xb.xphase.ck) v(xb.xphase.ckd1) v(xb.xphase.ckd2)
-+     v(xb.xphase.ckd3) v(xb.xphase.ckd) v(xb.xphase.hold_en)
-+     v(xb.xphase.hold_en_stack) v(xb.xphase.samp_b) v(xb.xphase.samp_stack)
-+     v(xb.xphase.samp1) v(xb.xphase.samp2) v(xb.xphase.samp3)
-+     v(xb.xphase.samp4) v(xb.xphase.samp5) v(xb.xphase.early)
-+     v(xb.xphase.early_stack) v(xb.xphase.early_b) v(xb.xphase.early_tg)
-+     v(xb.xphase.hold_b) v(xb.xphase.hold_stack) v(xb.xphase.hold1)
-+     v(xb.xphase.hold2) v(xb.xphase.hold3)
 
 .control
+
+* Every inner net of kh_phase in cells A and B, for tcl/phase.tcl
+set inner = ( ckb ck ckd1 ckd2 ckd3 ckd hold_en hold_en_stack samp_b samp_stack samp1 samp2 samp3 samp4 samp5 early early_stack early_b early_tg hold_b hold_stack hold1 hold2 hold3 )
+foreach net $inner
+  save v(xa.xphase.$net) v(xb.xphase.$net)
+end
 
 * ------------------------------------------------------------------------------
 * Miller on
@@ -148,7 +138,6 @@ echo "skew_ns = $&skew_ns"
 * Every net of kh_phase in cells A and B, named a_NET and b_NET, for the rail
 * excursions and gate-source voltages that tcl/phase.tcl reads against the
 * generator's netlist.
-set inner = ( ckb ck ckd1 ckd2 ckd3 ckd hold_en hold_en_stack samp_b samp_stack samp1 samp2 samp3 samp4 samp5 early early_stack early_b early_tg hold_b hold_stack hold1 hold2 hold3 )
 set names = ( )
 foreach net $inner
   let a_$net = v(xa.xphase.$net)

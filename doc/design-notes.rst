@@ -132,7 +132,8 @@ hot. Delay devices are lvt, because standard-threshold devices spread by 2.1
 times. Each delay now charges a MIM capacitor, which does not follow the
 process, so the delays spread with the device current alone: t_no runs from
 9.6 ns at ff_hot to 23.3 ns at ss_hot, and the handover margins stay at
-4.59 ns or more at the five corners (section 2.8).
+4.59 ns or more at the five corners (phase bench, CI run of commit c232007,
+extracted core, section 2.8).
 
 2.4 Leakage at ff_hot
 ---------------------
@@ -232,14 +233,18 @@ power at tt reads 93.4 uW against 91.2 uW (power bench, CI run of commit
 c232007).
 
 The sampling switch S3 now opens 4.0 ns after the clock falls at tt and
-4.9 ns at fs_lv_cold (3.0 and 3.1 ns before). The lin bench reads i_o 1 ns
+4.9 ns at fs_lv_cold (3.0 and 3.1 ns before, phase bench, ``signoff sim`` on
+commits fdf51df and 830f66c). The lin bench reads i_o 1 ns
 before B's S3 opens, which at fs_lv_cold was 2.1 ns after the clock edge,
 inside the edge's own ripple of i_o. The settled current is the same with
 either generator (3979.7 nA at +4 uA), and the gain there reads 0.99529 in
 place of 0.99557. A shorter t_d reads the gain higher again (0.99541 with
 C10 at 30 fF) by reading closer to the edge, not by holding better (lin at
 fs_lv_cold without its samples, ``signoff sim`` on build copies of the
-netlists, with i_o saved and plotted).
+netlists, with i_o saved and plotted). CI's lin deck at fs_lv_cold, rerun by
+hand at reltol 1e-4, reads the gain at 0.99531 and sig_err at 1.371 nA,
+against 0.99529 and 1.364 nA at its own setting (run of commit c232007,
+extracted core), so the row holds at both.
 
 3. Miller amplifier
 ===================

@@ -19,6 +19,8 @@ if {[lindex $times end] < 2.55e-6} {
     error "phase: the node table ends at [lindex $times end] s, before 2.55 us"
 }
 
+# Each net and device is read on its own, so the report names every one and
+# the figures are the worst of them.
 set report {}
 set worstRail {}
 set worstGate {}
@@ -32,16 +34,6 @@ foreach cell {a b} {
         dict set cellWaves $net [dict get $waves $name]
     }
 
-    set rail [stress::excursion $times $cellWaves [dict get $block nets] vdd vss $start]
-    set gate [stress::gateSource $times $cellWaves [dict get $block devices] $start]
-    if {$worstRail eq {} || [lindex $rail 0] > [lindex $worstRail 0]} {
-        set worstRail [linsert $rail 1 $cell]
-    }
-    if {$worstGate eq {} || [lindex $gate 0] > [lindex $worstGate 0]} {
-        set worstGate [linsert $gate 1 $cell]
-    }
-
-    # each net and device, for reading
     foreach net [dict get $block nets] {
         if {$net in {vdd vss}} {
             continue
@@ -49,6 +41,9 @@ foreach cell {a b} {
         lassign [stress::excursion $times $cellWaves [list $net] vdd vss $start] volts - time
         lappend report [format "%s net    %-14s %7.3f V beyond a rail at %.4f us" \
             $cell $net $volts [expr {$time * 1e6}]]
+        if {$worstRail eq {} || $volts > $worstRail} {
+            set worstRail $volts
+        }
     }
     foreach device [dict get $block devices] {
         if {![regexp {[np]fet} [lindex $device 1]]} {
@@ -57,12 +52,18 @@ foreach cell {a b} {
         lassign [stress::gateSource $times $cellWaves [list $device] $start] volts - time
         lappend report [format "%s device %-14s %7.3f V gate-source at %.4f us" \
             $cell [lindex $device 0] $volts [expr {$time * 1e6}]]
+        if {$worstGate eq {} || $volts > $worstGate} {
+            set worstGate $volts
+        }
     }
+}
+if {$worstRail eq {} || $worstGate eq {}} {
+    error "phase: kh_phase has no net beside the rails or no MOSFET"
 }
 
 set channel [open [file join $env(SIGNOFF_DIR) phase_stress.txt] w]
 puts $channel [join $report "\n"]
 close $channel
 
-puts [format "rail_excess_v = %.4f" [lindex $worstRail 0]]
-puts [format "gate_source_v = %.4f" [lindex $worstGate 0]]
+puts [format "rail_excess_v = %.4f" $worstRail]
+puts [format "gate_source_v = %.4f" $worstGate]

@@ -161,9 +161,9 @@ proc stress::gateSource {times waves devices start} {
     foreach device $devices {
         lassign $device name model nodes
         if {[regexp {nfet} $model]} {
-            set sign 1.0
+            set formula {$g - min($d, $s)}
         } elseif {[regexp {pfet} $model]} {
-            set sign -1.0
+            set formula {max($d, $s) - $g}
         } else {
             continue
         }
@@ -172,7 +172,7 @@ proc stress::gateSource {times waves devices start} {
         set gateValues [lrange [trace $waves $gate] $from end]
         set sourceValues [lrange [trace $waves $source] $from end]
         foreach d $drainValues g $gateValues s $sourceValues time $clipped {
-            set drive [expr {$sign * ($g - ($sign > 0 ? min($d, $s) : max($d, $s)))}]
+            set drive [expr $formula]
             if {$worst eq {} || $drive > [lindex $worst 0]} {
                 set worst [list $drive $name $time]
             }
